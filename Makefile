@@ -1,0 +1,47 @@
+# Canter build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/canter.toml
+CORNER ?= tt
+# a whole-macro run holds about 3 GB while ngspice expands the kit's models, so fewer runs than cores go side by side
+JOBS ?= 5
+
+GENERATED := spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
+	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp
+
+.PHONY: all rtl netlists check-netlists sim sim-ss unit test lock clean
+
+all: rtl
+
+# controller image for d_cosim
+rtl: build/rtl/canter_ctrl.vvp
+
+build/rtl/canter_ctrl.vvp: rtl/canter_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# regular netlists and whole-macro decks, committed beside their generator
+netlists:
+	$(PYTHON) scripts/netlist.py
+
+check-netlists:
+	@rm -rf build/netlists && mkdir -p build/netlists/spice build/netlists/benches
+	$(PYTHON) scripts/netlist.py --root build/netlists
+	@for file in $(GENERATED); do cmp $$file build/netlists/$$file || { echo "$$file differs from scripts/netlist.py: run make netlists"; exit 1; }; done
+
+# main job: the checker at one corner
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) checker --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: rtl check-netlists unit
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+
+lock:
+	$(SIGNOFF) lock
+
+clean:
+	rm -rf build
