@@ -8,7 +8,7 @@ CORNER ?= tt
 JOBS ?= 5
 
 GENERATED := spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
-	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp
+	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp
 
 .PHONY: all rtl netlists check-netlists sim sim-ss unit test lock clean
 

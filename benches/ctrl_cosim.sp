@@ -1,12 +1,15 @@
 * ctrl_cosim: calibration controller co-simulated through the interface
 
-vsup vdd 0 {vdd}
+* the supply node must not be called vdd: on an X line of 100 nodes or more ngspice reads
+* a node that shares its name with a parameter as that parameter, and the cells float
+vsup supply 0 {vdd}
 
 * clock and reset
-* 20 clock pulses, then the clock stops low so the sleep check below sees no edge
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n 20)
+* Two pulse trains in series, so the clock can stop low while the macro sleeps and start again.
+vclk clk_first 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n 20)
+vclk_again clk_src clk_first pulse(0 {vdd} 525n 100p 100p 9.9n 20n 40)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd} 450n {vdd} 450.1n 0)
+vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd} 450n {vdd} 450.1n 0 530n 0 530.1n {vdd})
 rrst rst_src rst_n 1k
 
 * static user pins and array outputs
@@ -14,26 +17,33 @@ vuser user_src 0 0
 ruser user_src user_low 1k
 
 * replica stand-in
-* REP_Q follows the launched row address, so row 0 reads 0, row 1 reads 1 and code 0 passes
-xstandin ai0 0 0 vdd vdd rep_q sky130_fd_sc_hd__buf_1
+* REP_Q follows the launched row address, so row 0 reads 0, row 1 reads 1 and code 0 passes.
+* On the second wake, force high makes row 0 read 1, so every code fails.
+vforce force_src 0 pwl(0 0 500n 0 500.1n {vdd})
+rforce force_src force 1k
+xstandin ai0 force 0 0 supply supply c_rep_q sky130_fd_sc_hd__or2_1
 
 xdut clk rst_n user_low user_low user_low user_low user_low user_low
 + user_low user_low user_low user_low user_low user_low user_low user_low
 + user_low user_low user_low user_low user_low user_low user_low user_low
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + ready cal_fail code0 code1 code2
-+ c_clk c_rst_n c_rep_q c_awake c_ready c_cal_fail c_code0 c_code1 c_code2 c_cal_re c_cal_row rep_q
++ c_clk c_rst_n c_awake c_ready c_cal_fail c_code0 c_code1 c_code2 c_cal_re c_cal_row
 + user_low user_low user_low user_low user_low user_low user_low user_low
 + user_low user_low user_low user_low user_low user_low user_low user_low
 + ai0 ai1 ai2 ai3 re_i we_i
 + di0 di1 di2 di3 di4 di5 di6 di7 di8 di9 di10 di11 di12 di13 di14 di15
-+ code_i0 code_i1 code_i2 awake vdd 0 canter_interface
++ code_i0 code_i1 code_i2 awake supply 0 canter_interface
 
 * controller
+* clock and reset cross at one threshold. With a band, a timestep inside it gives 0, x, 1, and
+* Icarus takes both steps as rising edges, so the controller would count some clock edges twice.
+.model canter_adc_edge adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model canter_adc adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
 .model canter_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/canter_ctrl.vvp"]
 .model canter_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-actrl_in [c_clk c_rst_n c_rep_q] [d_clk d_rst_n d_rep_q] canter_adc
+actrl_edge [c_clk c_rst_n] [d_clk d_rst_n] canter_adc_edge
+actrl_in [c_rep_q] [d_rep_q] canter_adc
 actrl [d_clk d_rst_n d_rep_q] [d_awake d_ready d_cal_fail d_code2 d_code1 d_code0 d_cal_re d_cal_row] canter_ctrl_model
 actrl_out [d_awake d_ready d_cal_fail d_code2 d_code1 d_code0 d_cal_re d_cal_row] [c_awake c_ready c_cal_fail c_code2 c_code1 c_code0 c_cal_re c_cal_row] canter_dac
 
@@ -86,7 +96,7 @@ ccodei1 code_i1 0 10f
 ccodei2 code_i2 0 10f
 cawake awake 0 10f
 
-.tran 20p 520n
+.tran 0.1n 1200n
 
 * calibration
 .meas tran t_clk1 when v(clk)={vdd/2} rise=1
@@ -96,7 +106,6 @@ cawake awake 0 10f
 .meas tran cal_cycles param='floor((t_ready - t_clk1) / (t_clk2 - t_clk1)) - ceil((t_wake - t_clk1) / (t_clk2 - t_clk1)) + 1'
 
 * code and flag with the clock stopped low, so the code latches are open
-.meas tran ready_v find v(ready) at=430n
 .meas tran code0_v find v(code0) at=430n
 .meas tran code1_v find v(code1) at=430n
 .meas tran code2_v find v(code2) at=430n
@@ -105,15 +114,27 @@ cawake awake 0 10f
 .meas tran cal_fail param='cal_fail_v > vdd/2 ? 1 : 0'
 
 * sleep with the clock stopped
-.meas tran awake_before_sleep_v find v(awake) at=440n
-.meas tran awake_fall_ns trig v(rst_n) val={vdd/2} fall=1 targ v(awake) val={vdd/2} fall=1
+.meas tran t_sleep when v(rst_n)={vdd/2} fall=1
+.meas tran t_awake_fall when v(awake)={vdd/2} fall=1
+.meas tran awake_fall_ns param='(t_awake_fall - t_sleep) * 1e9'
 .meas tran awake_after_sleep_v find v(awake) at=500n
 
-.save v(clk) v(rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(awake) v(rep_q) v(ai0) v(re_i) v(c_cal_re) v(code_i0) v(code_i1) v(code_i2)
+* second wake with a replica that never reads correctly
+.meas tran t_again when v(clk)={vdd/2} rise=21
+.meas tran t_wake_again when v(rst_n)={vdd/2} rise=2
+.meas tran t_ready_again when v(ready)={vdd/2} rise=2
+.meas tran fail_cal_cycles param='floor((t_ready_again - t_again) / (t_clk2 - t_clk1)) - ceil((t_wake_again - t_again) / (t_clk2 - t_clk1)) + 1'
+.meas tran fail_code0_v find v(code0) at=1190n
+.meas tran fail_code1_v find v(code1) at=1190n
+.meas tran fail_code2_v find v(code2) at=1190n
+.meas tran fail_cal_fail_v find v(cal_fail) at=1190n
+.meas tran fail_code param='(fail_code0_v > vdd/2 ? 1 : 0) + (fail_code1_v > vdd/2 ? 2 : 0) + (fail_code2_v > vdd/2 ? 4 : 0)'
+.meas tran fail_cal_fail param='fail_cal_fail_v > vdd/2 ? 1 : 0'
+
+.save v(clk) v(rst_n) v(ready) v(cal_fail) v(code0) v(code1) v(code2) v(awake) v(c_rep_q)
 
 .control
 set num_threads=1
-run
 .endc
 
 .end

@@ -53,7 +53,11 @@ def replica_column():
     # even rows tie the driver gate high, so they discharge the RBL and read 0
     lines += [f"xrep{row} RWL{row} rbl {'VSS' if row % 2 else 'VDD'} VDD VSS canter_cell_replica" for row in range(ROWS)]
     lines += ["xpre PREB rbl VDD canter_precharge",
-              "xsa SAE rbl VREF REP_Q VDD VSS canter_sense_latch",
+              "xsa SAE rbl VREF rep_latch VDD VSS canter_sense_latch",
+              "",
+              "* REP_Q goes only to the controller's input bridge, so its kit buffer sits here;",
+              "* this keeps the interface's instance line under the 101 nodes at which ngspice misreads VDD",
+              "xbuf rep_latch VSS VSS VDD VDD REP_Q sky130_fd_sc_hd__buf_1",
               "",
               "* estimated wire loads as in a data column",
               f"crbl rbl VSS {RBL_WIRE_FF}f"]
@@ -69,23 +73,27 @@ TOP_PORTS = f"CLK RST_N EN WE {bus('A', 4)} {bus('D', BITS)} {bus('Q', BITS)} RE
 
 
 def top():
-    controller_in = "c_clk c_rst_n c_rep_q"
+    controller_in = "c_clk c_rst_n rep_q"
     controller_out = "c_awake c_ready c_cal_fail c_code2 c_code1 c_code0 c_cal_re c_cal_row"
-    digital_in = " ".join("d_" + name[2:] for name in controller_in.split())
+    digital_in = "d_clk d_rst_n d_rep_q"
     digital_out = " ".join("d_" + name[2:] for name in controller_out.split())
     lines = [HEADER + "* Canter top level",
              f".subckt canter {TOP_PORTS}",
              "",
              "* interface",
              f"xif CLK RST_N EN WE {bus('A', 4)} {bus('D', BITS)} {bus('Q', BITS)} READY CAL_FAIL {bus('CODE', 3)}",
-             f"+ {controller_in} c_awake c_ready c_cal_fail c_code0 c_code1 c_code2 c_cal_re c_cal_row",
-             f"+ rep_q {bus('qi', BITS)} {bus('ai', 4)} re_i we_i {bus('di', BITS)} {bus('code_i', 3)} awake VDD VSS canter_interface",
+             "+ c_clk c_rst_n c_awake c_ready c_cal_fail c_code0 c_code1 c_code2 c_cal_re c_cal_row",
+             f"+ {bus('qi', BITS)} {bus('ai', 4)} re_i we_i {bus('di', BITS)} {bus('code_i', 3)} awake VDD VSS canter_interface",
              "",
              "* controller, co-simulated in Icarus; the interface buffers every net on both sides",
              '.model canter_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/canter_ctrl.vvp"]',
-             ".model canter_adc adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd})",
-             ".model canter_dac dac_bridge (out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
-             f"abridge_in [{controller_in}] [{digital_in}] canter_adc",
+             "* Clock and reset cross at one threshold: inside a band a timestep can give 0, X, 1, which",
+             "* Icarus takes as two rising edges. REP_Q keeps the band.",
+             ".model canter_adc_edge adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)",
+             ".model canter_adc adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)",
+             ".model canter_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)",
+             "abridge_edge [c_clk c_rst_n] [d_clk d_rst_n] canter_adc_edge",
+             "abridge_in [rep_q] [d_rep_q] canter_adc",
              f"actrl [{digital_in}] [{digital_out}] canter_ctrl_model",
              f"abridge_out [{digital_out}] [{controller_out}] canter_dac",
              "",
@@ -119,6 +127,25 @@ def pwl(changes, name, node):
             points += [f"{time:.3f}n {'{vdd}' if level else '0'}", f"{time + EDGE_NS:.3f}n {'{vdd}' if value else '0'}"]
             level = value
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {node} {SOURCE_OHMS}"]
+
+
+def read_checks(reads):
+    """Control lines that give errors and t_access_ns from reads of (edge time in ns, bit, expected level).
+
+    Each Q must cross half the supply towards its expected level within its cycle, so a read that
+    gives no edge voids the run, and Q is sampled just before the next edge for the error count.
+    """
+    lines = ["* read access: clock edge to Q at 50 %, and Q sampled before the next edge",
+             "let errors = 0",
+             "let worst = 0"]
+    for index, (start, bit, expected) in enumerate(reads):
+        name = f"{index}_{bit}"
+        lines += [f"meas tran tq_{name} when v(q{bit})=$&half {'rise' if expected else 'fall'}=1 from={start:.3f}n to={start + PERIOD_NS - 0.5:.3f}n",
+                  f"meas tran qv_{name} find v(q{bit}) at={start + PERIOD_NS - 0.5:.3f}n",
+                  f"let errors = errors + (qv_{name} {'lt' if expected else 'gt'} half)",
+                  f"let delay = tq_{name} - {start:.3f}e-9",
+                  "let worst = (delay gt worst)*delay + (delay le worst)*worst"]
+    return lines + ["let t_access_ns = worst*1e9"]
 
 
 def checker(inverse):
@@ -186,22 +213,10 @@ def checker(inverse):
               f"let cal_cycles = ceil((t_good - {RELEASE_NS}e-9)/{PERIOD_NS}e-9)"]
     lines += [f"meas tran code{bit}_v find v(code{bit}) at={setup(FIRST_USER_EDGE)}n" for bit in range(3)]
     lines += ["let code = (code0_v gt half) + 2*(code1_v gt half) + 4*(code2_v gt half)",
-              "",
-              "* read access: clock edge to Q at 50 %, and Q sampled before the next edge",
-              "let errors = 0",
-              "let worst = 0"]
-    for read in range(ROWS):
-        start = edge_ns(first_read + read)
-        for bit in range(BITS):
-            expected = pattern[read][bit]
-            lines += [f"meas tran tq_{read}_{bit} when v(q{bit})=$&half {'rise' if expected else 'fall'}=1 from={start:.3f}n to={start + PERIOD_NS - 0.5:.3f}n",
-                      f"meas tran qv_{read}_{bit} find v(q{bit}) at={start + PERIOD_NS - 0.5:.3f}n",
-                      f"let errors = errors + (qv_{read}_{bit} {'lt' if expected else 'gt'} half)",
-                      f"let delay = tq_{read}_{bit} - {start:.3f}e-9",
-                      "let worst = (delay gt worst)*delay + (delay le worst)*worst"]
+              ""]
+    lines += read_checks([(edge_ns(first_read + read), bit, pattern[read][bit]) for read in range(ROWS) for bit in range(BITS)])
     read_start, read_end = edge_ns(first_read), edge_ns(first_read + ROWS)
-    lines += ["let t_access_ns = worst*1e9",
-              "",
+    lines += ["",
               "* supply current over the sixteen timed reads",
               f"meas tran idd_avg avg i(vsup) from={read_start:.3f}n to={read_end:.3f}n",
               "let idd_read_ma = -idd_avg*1e3",
@@ -243,11 +258,15 @@ def standby_measures(name):
             "* supply current once the clock has stopped and the nodes have settled",
             f".meas tran i_avg avg i(vsup) from={MEASURE_NS[0]:.1f}n to={MEASURE_NS[1]:.1f}n",
             f".meas tran {name} param='-i_avg*1e6'",
-            ".control",
-            "set num_threads=1",
-            "run",
-            ".endc",
             ".end"]
+
+
+def latch_states(replica):
+    """The sense latches' SR outputs start at a rail. No read happens before the sleep, and an
+    operating point leaves them at the metastable midpoint, where each draws a crowbar current
+    that silicon, with its noise, never would."""
+    return ["", "* sense latch outputs start at a rail",
+            ".ic " + " ".join(f"v(xdut.qi{bit})={'1.5' if bit % 2 else '0'}" for bit in range(BITS)) + f" v({replica})=0"]
 
 
 def standby():
@@ -266,6 +285,7 @@ def standby():
     lines += ["", "* checkerboard held in the array"]
     for bit in range(BITS):
         lines.append(".ic " + " ".join(f"v(xdut.xcol{bit}.xcell{word}.q)={'1.5' if (word + bit) % 2 else '0'}" for word in range(ROWS)))
+    lines += latch_states("xdut.xrep.rep_latch")
     lines += [""] + standby_measures("i_standby_ua")
     return "\n".join(lines) + "\n"
 
@@ -283,7 +303,8 @@ def standby_periphery():
                     f"xsa{bit} sae rbl{bit} vref qi{bit} VDD VSS canter_sense_latch",
                     f"crbl{bit} rbl{bit} VSS {RBL_WIRE_FF}f"]
     columns += ["xpre_rep preb rbl_rep VDD canter_precharge",
-                "xsa_rep sae rbl_rep vref rep_q VDD VSS canter_sense_latch",
+                "xsa_rep sae rbl_rep vref rep_latch VDD VSS canter_sense_latch",
+                "xbuf_rep rep_latch VSS VSS VDD VDD rep_q sky130_fd_sc_hd__buf_1",
                 f"crbl_rep rbl_rep VSS {RBL_WIRE_FF}f"]
     body[at:at + 1] = columns
     lines = ["Canter standby of the periphery alone: same sequence as the standby deck, no bit cells",
@@ -292,7 +313,82 @@ def standby_periphery():
               f"xdut clk rst_n en we {bus('a', 4)} {bus('d', BITS)} {bus('q', BITS)} ready cal_fail {bus('code', 3)} vdd 0 canter_periphery",
               ""]
     lines += [f"cq{bit} q{bit} 0 {LOAD_Q_FF}f" for bit in range(BITS)]
+    lines += latch_states("xdut.rep_latch")
     lines += [""] + standby_measures("i_periphery_ua")
+    return "\n".join(lines) + "\n"
+
+
+def code_sweep():
+    """Replica and data column read row 0 and row 1 at each code in turn, the calibration search opened up."""
+    sweep_first = 1                      # edge of the first read
+    lines = ["Canter code sweep: replica and data column read rows 0 and 1 at codes 0 to 7, RBL swing at SAE",
+             HEADER,
+             ".include spice/canter_cell8t.sp",
+             ".include spice/canter_column.sp",
+             ".include spice/canter_replica_column.sp",
+             "",
+             "vsup vdd 0 {vdd}",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+             f"rclk clk_src clk {CLOCK_OHMS}",
+             "xck clk 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4"]
+    reads = [(code, row) for code in range(8) for row in (0, 1)]
+    setup = lambda edge: edge_ns(edge) - PERIOD_NS / 2
+    lines += pwl([(0.0, 1)], "awake", "awake_in") + pwl([(0.0, 1)], "re", "re_d")
+    lines += pwl([(setup(sweep_first + step), row) for step, (code, row) in enumerate(reads)], "a0", "a0_d")
+    for bit in range(3):
+        lines += pwl([(setup(sweep_first + step), (code >> bit) & 1) for step, (code, row) in enumerate(reads)], f"c{bit}", f"code_d{bit}")
+    lines += ["",
+              "* the interface's flops and code latches",
+              "xbuf_awake awake_in 0 0 vdd vdd awake sky130_fd_sc_hd__buf_1",
+              "xff_re ck re_d vdd 0 0 vdd vdd re sky130_fd_sc_hd__dfrtp_1",
+              "xff_a0 ck a0_d 0 0 vdd vdd a0 sky130_fd_sc_hd__dfxtp_1",
+              "vlow low 0 0"]
+    lines += [f"xlatch{bit} code_d{bit} ck 0 0 vdd vdd code{bit} sky130_fd_sc_hd__dlxtn_1" for bit in range(3)]
+    lines += ["",
+              "xtim clk awake re low preb wlen_r wlen_w dly_in vdd 0 canter_timing",
+              "xdl dly_in code0 code1 code2 sae vdd 0 canter_delay_line",
+              "xref awake vref vdd 0 canter_reference",
+              f"xdec a0 low low low wlen_r wlen_w {bus('rwl')} {bus('wwl')} vdd 0 canter_row_decoder",
+              f"xcol {bus('wwl')} {bus('rwl')} low wlen_w preb sae vref q vdd 0 canter_column",
+              f"xrep {bus('rwl')} preb sae vref rep_q vdd 0 canter_replica_column",
+              "xbq q 0 0 vdd vdd q_out sky130_fd_sc_hd__buf_2",
+              "cq q_out 0 20f",
+              "* the other 15 columns' share of the SAE and PREB trees",
+              "csae sae 0 30f",
+              "cpreb preb 0 30f",
+              "",
+              "* row 0 holds 0 and row 1 holds 1 in the data column, as in the replica",
+              ".ic " + " ".join(f"v(xcol.xcell{row}.q)={'1.5' if row % 2 else '0'}" for row in range(ROWS)),
+              "",
+              ".save v(sae) v(rep_q) v(q) v(vref) v(xrep.rbl) v(xcol.rbl) v(ck)",
+              f".tran 0.5n {edge_ns(sweep_first + len(reads)):.1f}n",
+              ".csparam vdd_level = {vdd}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "run",
+              "let half = vdd_level/2",
+              "let first_pass = 8",
+              "let replica_swing = v(vref) - v(xrep.rbl)",
+              "let data_swing = v(vref) - v(xcol.rbl)"]
+    for step, (code, row) in enumerate(reads):
+        start = edge_ns(sweep_first + step)
+        end = start + PERIOD_NS - 0.5
+        lines += [f"meas tran rep_{code}_{row} find v(rep_q) at={end:.3f}n",
+                  f"meas tran data_{code}_{row} find v(q) at={end:.3f}n"]
+        if row == 0:
+            lines += [f"meas tran t_sae_{code} when v(sae)=$&half rise=1 from={start:.3f}n to={end:.3f}n",
+                      f"meas tran rep_swing_{code} find replica_swing at=t_sae_{code}",
+                      f"meas tran data_swing_{code} find data_swing at=t_sae_{code}",
+                      f"let rep_swing_mv_{code} = rep_swing_{code}*1e3",
+                      f"let data_swing_mv_{code} = data_swing_{code}*1e3"]
+        else:
+            lines += [f"let pass_{code} = (rep_{code}_0 lt half) * (rep_{code}_1 gt half)",
+                      f"let data_ok_{code} = (data_{code}_0 lt half) * (data_{code}_1 gt half)",
+                      f"let first_pass = (pass_{code} * (first_pass gt {code}))*{code} + (1 - pass_{code} * (first_pass gt {code}))*first_pass"]
+    lines += ["print " + " ".join(f"pass_{code} data_ok_{code} rep_swing_mv_{code} data_swing_mv_{code}" for code in range(8)) + " first_pass",
+              ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -302,7 +398,8 @@ def main():
     root = parser.parse_args().root
     files = {"spice/canter_column.sp": column(), "spice/canter_replica_column.sp": replica_column(), "spice/canter.sp": top(),
              "benches/checker.sp": checker(False), "benches/checker_inv.sp": checker(True),
-             "benches/standby.sp": standby(), "benches/standby_periphery.sp": standby_periphery()}
+             "benches/standby.sp": standby(), "benches/standby_periphery.sp": standby_periphery(),
+             "benches/code_sweep.sp": code_sweep()}
     for name, text in files.items():
         (root / name).write_text(text)
 

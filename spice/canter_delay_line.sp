@@ -43,7 +43,8 @@ xs3n S3 R2 F3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xs3l F3 R2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l2} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3g F3 CODE2B VSS VSS sky130_fd_pr__nfet_01v8 w={wleg} l=0.15 ad={wleg*0.29} as={wleg*0.29} pd={2*(wleg+0.29)} ps={2*(wleg+0.29)}
 
-* SAE driver, 17 latch clocks and the tree
+* SAE driver, 17 latch clocks and the tree. The line keeps standard-Vt pfets because they
+* drive its rising edges; the three that are off in standby leak about 1.6 uA at ff, 125 C.
 xd2p SAE S3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xd2n SAE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends canter_delay_line

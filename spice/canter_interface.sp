@@ -1,20 +1,19 @@
 * pin interface: input flops, user/calibration mux, code latches, output drivers
 .subckt canter_interface CLK RST_N EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
 + D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY CAL_FAIL CODE0 CODE1 CODE2
-+ C_CLK C_RST_N C_REP_Q C_AWAKE C_READY C_CAL_FAIL C_CODE0 C_CODE1 C_CODE2 C_CAL_RE C_CAL_ROW REP_Q
++ C_CLK C_RST_N C_AWAKE C_READY C_CAL_FAIL C_CODE0 C_CODE1 C_CODE2 C_CAL_RE C_CAL_ROW
 + QI0 QI1 QI2 QI3 QI4 QI5 QI6 QI7 QI8 QI9 QI10 QI11 QI12 QI13 QI14 QI15 AI0 AI1 AI2 AI3 RE_I WE_I
 + DI0 DI1 DI2 DI3 DI4 DI5 DI6 DI7 DI8 DI9 DI10 DI11 DI12 DI13 DI14 DI15 CODE_I0 CODE_I1 CODE_I2
 + AWAKE VDD VSS
 
 * clock
-* clkbuf_4 drives the 25 clock pins of flops and latches (about 50 fF with wire) with edges near 100 ps
+* clkbuf_4 for the 25 clock pins of flops and latches, about 50 fF with wire
 xclk CLK VSS VSS VDD VDD clk_int sky130_fd_sc_hd__clkbuf_4
 * the controller clock is taken after the tree, so its outputs change after the flops and latches have closed
 xcclk clk_int VSS VSS VDD VDD C_CLK sky130_fd_sc_hd__buf_1
 
-* reset and replica to the controller
+* reset to the controller
 xrst RST_N VSS VSS VDD VDD C_RST_N sky130_fd_sc_hd__buf_1
-xrep REP_Q VSS VSS VDD VDD C_REP_Q sky130_fd_sc_hd__buf_1
 
 * controller outputs
 xawake C_AWAKE VSS VSS VDD VDD awake_b sky130_fd_sc_hd__buf_1

@@ -2,7 +2,7 @@
 .subckt canter_write_driver D WEN WBL WBLB VDD VSS
 
 * data inverter
-xdp db D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp db D VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn db D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down stacks, 1 um each so a stack beats the cell's hvt pull-up through the access device with room to spare at sf

@@ -1,0 +1,24 @@
+# Design failures
+
+Each failure met while building Canter, with its cause and the fix. Newest last.
+
+## Sense latch read a 1 as 0 near VREF
+The first latch had a long input pair (1.5/0.3). When SAE rose, the tail fell by about 1 V and kicked about 1.6 fC through the input device's gate into the 20 fF RBL, while VREF sits on 2 pF, so the RBL side lost about 100 mV before the decision. We shortened the pair to 1.0/0.15 (offset sigma about 12 mV for the pair). The kick is still 72 mV at tt and 84 mV at ff on a 20 fF RBL (latch bench), above the 60 mV that the sense budget gives it, so DR8 stays open.
+
+## Interface cells lost their supply in the top level
+ngspice reads a node that shares its name with a parameter (here `vdd`) as that parameter on an X line of 101 nodes or more, and creates an unconnected node for it. The interface had 101 ports, so every kit cell in it floated. We moved the REP_Q buffer into the replica column, which brings the interface to 99 ports. A small deck with a 100-node and a 101-node instance shows the limit.
+
+## Clock edges counted twice by the controller
+An adc_bridge with a threshold band gives 0, X, 1 when a timestep lands inside the band, and Icarus takes both steps as rising edges, so READY moved a cycle early at random. Clock and reset now cross at one threshold; REP_Q keeps the band.
+
+## Delay line could not reach its range with parallel legs
+Three binary-weighted legs in parallel inside one stage give a delay that goes as 1/I, so with steps held between 50 and 150 ps the longest code only reached about 1.9 times the shortest. The delay line now has one starved stage per CODE bit, weighted 1, 2 and 4 by the starving device's length.
+
+## Delay steps small, uneven and once negative
+With the long starving device tied on, its channel charge sat on the foot node and was dumped into the output at each edge. It is now gated by the stage input. Pfet-starved stages also grew to 2.5 times the nfet step at 1.6 V and -40 C, so only nfets are starved.
+
+## Measures in ngspice decks
+`.ic` with `{vdd}` fails because the substituted number carries leading spaces, so cell states are set to 1.5 V (the cells regenerate to the rail). A `.meas` value cannot use another measure's result, and netlist `.meas` results are not vectors inside `.control`, so the whole-macro decks take every measure inside `.control`, with the supply from `.csparam`.
+
+## Broken pfet bin
+At ss and -40 C an hvt pfet of W = 0.42 um with L between 0.45 and 0.5 um gives more current than at L = 0.15 um (82 uA against 25 uA), and without `ng_nomodcheck` it fails the BSIM4 parameter check. The cell pull-up stays at L = 0.15 um, and no block uses that length at that width.
