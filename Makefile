@@ -5,12 +5,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/canter.toml
 CORNER ?= tt
 # a whole-macro run holds about 3 GB while ngspice expands the kit's models, so fewer runs than cores go side by side
-JOBS ?= 5
+JOBS ?= 6
 
 GENERATED := spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
-	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp
+	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp benches/retention.sp
 
-.PHONY: all rtl netlists check-netlists sim sim-ss unit test lock clean
+.PHONY: all rtl netlists check-netlists sim unit test lock clean retention-corners
 
 all: rtl
 
@@ -45,3 +45,7 @@ lock:
 
 clean:
 	rm -rf build
+
+# whole-macro runs kept out of CI for time: the retention run at the corners CI does not cover
+retention-corners: rtl
+	$(SIGNOFF) sim $(CONFIG) retention --corner ss,ff,sf,fs --out build/retention_corners

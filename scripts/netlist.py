@@ -227,6 +227,76 @@ def checker(inverse):
     return "\n".join(lines) + "\n"
 
 
+def retention():
+    """Two words written, RST_N falling one full cycle after the edge of the last write (the
+    earliest the port table allows), a sleep, a wake with a new calibration, and the two words
+    read back without a rewrite."""
+    words = {5: [bit % 2 for bit in range(BITS)], 10: [(bit + 1) % 2 for bit in range(BITS)]}
+    last_write = FIRST_USER_EDGE + 1
+    sleep_ns = edge_ns(last_write + 1) + 0.5          # as user logic on the same clock drives it
+    wake_ns = edge_ns(last_write + 4) + PERIOD_NS / 2
+    first_read = last_write + 4 + FIRST_USER_EDGE
+    reads = [5, 10]
+    end_ns = edge_ns(first_read + len(reads))
+    setup = lambda edge: edge_ns(edge) - PERIOD_NS / 2
+    lines = ["Canter retention: write, sleep at the earliest RST_N fall, wake, recalibrate, read without rewriting",
+             HEADER,
+             ".include spice/canter_cell8t.sp",
+             ".include spice/canter_column.sp",
+             ".include spice/canter_replica_column.sp",
+             ".include spice/canter.sp",
+             "",
+             "vsup vdd 0 {vdd}",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+             f"rclk clk_src clk {CLOCK_OHMS}"]
+    lines += pwl([(RELEASE_NS, 1), (sleep_ns, 0), (wake_ns, 1)], "rst", "rst_n")
+    accesses = {FIRST_USER_EDGE: ("w", 5), last_write: ("w", 10)} | {first_read + step: ("r", word) for step, word in enumerate(reads)}
+    enable, write, address, data = [], [], [[] for _ in range(4)], [[] for _ in range(BITS)]
+    for edge in range(FIRST_USER_EDGE, first_read + len(reads) + 1):
+        time = setup(edge)
+        kind, word = accesses.get(edge, ("idle", 0))
+        enable.append((time, int(kind != "idle")))
+        write.append((time, int(kind == "w")))
+        for bit in range(4):
+            address[bit].append((time, (word >> bit) & 1))
+        for bit in range(BITS):
+            data[bit].append((time, words[word][bit] if kind == "w" else 0))
+    lines += pwl(enable, "en", "en") + pwl(write, "we", "we")
+    for bit in range(4):
+        lines += pwl(address[bit], f"a{bit}", f"a{bit}")
+    for bit in range(BITS):
+        lines += pwl(data[bit], f"d{bit}", f"d{bit}")
+    lines += ["",
+              f"xdut clk rst_n en we {bus('a', 4)} {bus('d', BITS)} {bus('q', BITS)} ready cal_fail {bus('code', 3)} vdd 0 canter",
+              ""]
+    lines += [f"cq{bit} q{bit} 0 {LOAD_Q_FF}f" for bit in range(BITS)]
+    lines += ["", "* the two words start with the opposite data"]
+    for bit in range(BITS):
+        lines.append(".ic " + " ".join(f"v(xdut.xcol{bit}.xcell{word}.q)={'0' if words[word][bit] else '1.5'}" for word in reads))
+    lines += ["",
+              f".save v(clk) v(rst_n) v(ready) v(cal_fail) {' '.join(f'v(q{bit})' for bit in range(BITS))}",
+              f".tran 0.5n {end_ns:.1f}n",
+              ".csparam vdd_level = {vdd}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "run",
+              "let half = vdd_level/2",
+              "",
+              "* the second calibration must finish, with CAL_FAIL low, before the reads",
+              "let ready_clean = v(ready) - v(cal_fail)",
+              f"meas tran t_ready_again when ready_clean=$&half rise=1 from={wake_ns:.3f}n",
+              f"let recal_cycles = ceil((t_ready_again - {wake_ns:.3f}e-9)/{PERIOD_NS}e-9)",
+              "let errors = 0"]
+    for step, word in enumerate(reads):
+        sample = edge_ns(first_read + step) + PERIOD_NS - 0.5
+        for bit in range(BITS):
+            lines += [f"meas tran qv_{word}_{bit} find v(q{bit}) at={sample:.3f}n",
+                      f"let errors = errors + (qv_{word}_{bit} {'lt' if words[word][bit] else 'gt'} half)"]
+    lines += ["print errors recal_cycles", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def clock_until(stop_ns):
     """The bench clock as a PWL that stops low after the last falling edge before stop_ns."""
     points, edge = ["0 0"], 0
@@ -386,7 +456,9 @@ def code_sweep():
             lines += [f"let pass_{code} = (rep_{code}_0 lt half) * (rep_{code}_1 gt half)",
                       f"let data_ok_{code} = (data_{code}_0 lt half) * (data_{code}_1 gt half)",
                       f"let first_pass = (pass_{code} * (first_pass gt {code}))*{code} + (1 - pass_{code} * (first_pass gt {code}))*first_pass"]
-    lines += ["print " + " ".join(f"pass_{code} data_ok_{code} rep_swing_mv_{code} data_swing_mv_{code}" for code in range(8)) + " first_pass",
+    # data reads that fail at or above the first passing code, where the macro may operate
+    lines += ["let data_errors = 0"] + [f"let data_errors = data_errors + (first_pass le {code}) * (1 - data_ok_{code})" for code in range(8)]
+    lines += ["print " + " ".join(f"pass_{code} data_ok_{code} rep_swing_mv_{code} data_swing_mv_{code}" for code in range(8)) + " first_pass data_errors",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -399,7 +471,7 @@ def main():
     files = {"spice/canter_column.sp": column(), "spice/canter_replica_column.sp": replica_column(), "spice/canter.sp": top(),
              "benches/checker.sp": checker(False), "benches/checker_inv.sp": checker(True),
              "benches/standby.sp": standby(), "benches/standby_periphery.sp": standby_periphery(),
-             "benches/code_sweep.sp": code_sweep()}
+             "benches/code_sweep.sp": code_sweep(), "benches/retention.sp": retention()}
     for name, text in files.items():
         (root / name).write_text(text)
 

@@ -3,7 +3,7 @@
 Each failure met while building Canter, with its cause and the fix. Newest last.
 
 ## Sense latch read a 1 as 0 near VREF
-The first latch had a long input pair (1.5/0.3). When SAE rose, the tail fell by about 1 V and kicked about 1.6 fC through the input device's gate into the 20 fF RBL, while VREF sits on 2 pF, so the RBL side lost about 100 mV before the decision. We shortened the pair to 1.0/0.15 (offset sigma about 12 mV for the pair). The kick is still 72 mV at tt and 84 mV at ff on a 20 fF RBL (latch bench), above the 60 mV that the sense budget gives it, so DR8 stays open.
+The first latch had a long input pair (1.5/0.3). When SAE rose, the tail fell by about 1 V and kicked about 1.6 fC through the input device's gate into the 20 fF RBL, while VREF sits on 2 pF, so the RBL side lost about 100 mV before the decision. We shortened the pair to 1.0/0.15 (offset sigma about 12 mV for the pair). The kick is still 70 mV at tt and 83 mV at ff on a 20 fF RBL (latch bench), above the 60 mV that the sense budget gives it, so DR8 stays open.
 
 ## Interface cells lost their supply in the top level
 ngspice reads a node that shares its name with a parameter (here `vdd`) as that parameter on an X line of 101 nodes or more, and creates an unconnected node for it. The interface had 101 ports, so every kit cell in it floated. We moved the REP_Q buffer into the replica column, which brings the interface to 99 ports. A small deck with a 100-node and a 101-node instance shows the limit.
@@ -22,3 +22,21 @@ With the long starving device tied on, its channel charge sat on the foot node a
 
 ## Broken pfet bin
 At ss and -40 C an hvt pfet of W = 0.42 um with L between 0.45 and 0.5 um gives more current than at L = 0.15 um (82 uA against 25 uA), and without `ng_nomodcheck` it fails the BSIM4 parameter check. The cell pull-up stays at L = 0.15 um, and no block uses that length at that width.
+
+## Calibration did not trim: code 0 passed at tt
+With the delay line started from WLEN_R, SAE at code 0 came about 480 mV after the replica RBL had crossed VREF, so code 0 passed and CODE was 1 (checker, first whole-macro run). The delay line now starts from its own kit gate on the dummy flop's output, beside the decode copy, the WLEN_R driver and the decoder. Codes 0 and 1 fail at all five corners in code_sweep, and the first passing code is 2 or 3.
+
+## StrongARM read a 1 as 0 in the column
+In code_sweep the StrongARM flipped some reads of 1 (RBL near VDD, 250 mV above VREF) at a few codes and corners, though it read correctly on its own bench. With its inputs near VDD the input pair hardly separated xa and xb before both fell, and the cross-coupled pair, held back by body effect, was decided by gate coupling and a few mV of history on the unreset xa and xb. Removing the xa and xb reset and widening the pair moved the failures to other codes. The latch is now a double-tail latch: a first stage with a weak tail discharges dn and dp, and a separate second-stage latch is released by whichever falls first. code_sweep then reads correctly at every code and corner.
+
+## Trapezoidal ringing flipped latch decisions
+With ngspice's default trapezoidal rule, one code_sweep read of 1 failed at 0.5 ns maximum step and passed at 20 ps, and the run took 140 s. With Gear integration it passed and took 40 s. Every deck now runs with method=gear.
+
+## Standby current of 27 uA at ff, 1.95 V, 125 C
+The first standby runs gave 27 uA, nearly all of it periphery. A standard-Vt pfet_01v8 leaks about 195 nA per um when off at ff and 125 C, against about 1 nA for pfet_01v8_hvt, and the decoder alone had about 140 um of them off. The decoder, latch and write driver pfets are now hvt. The delay line keeps standard-Vt pfets on its rising edges, which leak about 1.6 uA. The sense latches' SR outputs also sat at the metastable midpoint from the operating point, because no read happens before the sleep, so the standby decks now start them at a rail.
+
+## Whole-macro decks ran their analysis twice
+A deck with `.meas` lines in the netlist and a `run` in `.control` runs the transient twice in batch mode, and the second run fails because the Icarus image cannot be reused. The standby decks have no `.control` block now, and the checker takes every measure inside `.control`.
+
+## CPU time of a whole-macro run
+A checker run took 27 minutes of CPU at tt with the trapezoidal rule: about 30 ms per Newton iteration for about 3,800 kit devices, four iterations per time point, and about 60 s for the operating point. Gear integration cut the rejected steps. The figures with Gear are in the README.

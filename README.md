@@ -1,0 +1,84 @@
+# Canter
+
+Canter is a 256-bit (16 words of 16 bits) synchronous SRAM hard macro for SKY130 built on 8T cells. It times its own reads: at every wake-up a SystemVerilog controller reads a replica column of hard-wired cells at each code of a 3-bit current-starved delay line, keeps the shortest code that reads the replica correctly and adds one code of guard. The delay line fires the sense enable (SAE) of 17 double-tail sense latches, which compare each single-ended read bitline (RBL) with a gated res_high_po divider at 0.85 VDD. The macro runs from 1.6 to 1.95 V and -40 to 125 C with a 50 MHz clock, and sleeps while RST_N is low.
+
+Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column is to be drawn later by a klayout.db layout template; until then every figure comes from the schematic.
+
+```
+ A[3:0] D[15:0] EN WE      CLK      RST_N
+      |                     |         |
+ +----v---------------------v--+   +--v-------------------+
+ | interface (kit cells)       |<--| controller (SV,      |
+ | mux user/cal, input flops,  |   | co-simulated)        |
+ | code latches, Q drivers     |-->| sync, wake, cal FSM  |
+ +--+--------+--------+--------+   +--+-------------------+
+    |A,RE,WE |CODE    |D                 |AWAKE, READY, CAL_FAIL, CODE
+ +--v-----+ +v-------------+ +---------+ |
+ | timing |-| delay line   | |reference|<+ AWAKE gates the divider
+ | PREB,  | | 3-bit code   | | VREF    |
+ | WLEN   | +------+-------+ +----+----+
+ +--+-----+        | SAE          | VREF
+ +--v-----------+  +--------------+---------------------------+
+ | row decoder  |  | 16 data columns          | replica column |
+ | RWL[15:0]    |->| 16 x 8T, precharge,      | 16 hard-wired  |
+ | WWL[15:0]    |  | write driver, latch      | cells, latch   |
+ +--------------+  +-----------+--------------+-------+--------+
+                               | Q[15:0]              | REP_Q -> controller
+```
+
+## Results
+
+Figures from `signoff sim` runs of the schematic (no layout is extracted yet), all after calibration. RESULTS_TABLE
+
+The whole list of open rows and parts is signoff/pending, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at the locked corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. While rows and parts stand in signoff/pending the run ends SIGNOFF OPEN.
+
+## Set-up and use
+
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT, and `signoff`. On a fresh machine of this kind two commands do everything:
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the controller and runs the main job, the checkerboard run at tt, printing its figures |
+| `bash .ci/run` | installs what the tests import, then runs `make test`: the unit tests and `signoff run signoff/canter.toml` |
+
+`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| CLK | in | 50 MHz clock; high phase is the access, low phase the precharge |
+| RST_N | in | low puts the macro into standby at once (divider, precharge and wordlines off, no clock edge needed); rising wakes it and starts calibration |
+| EN, WE | in | access enable and write enable, sampled at CLK rise, ignored until READY |
+| A[3:0], D[15:0] | in | word address and write data, sampled at CLK rise |
+| Q[15:0] | out | read data, held until the next read |
+| READY | out | calibration finished |
+| CAL_FAIL | out | no code read the replica, or the passing code left no room for the guard (CODE is then 7) |
+| CODE[2:0] | out | the delay code in use |
+| VDD, VSS | supply | one supply for cells and periphery |
+
+RST_N must stay high for one full cycle after the edge that samples the last write before a sleep. RST_N low clears the write enable flop at once, and the write wordline is due about 1 ns after the edge, so an earlier fall cancels or cuts short that write.
+
+## Design
+
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2 and carries 1.8 times a data RBL's load through a MIM capacitor (rbl_load prints 1.80 at tt, 1.68 at ff and 1.93 at ss). Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+
+The timing block starts WLEN from a dummy kit flop whose reset follows the clock, so WLEN tracks a real clock-to-Q. The delay line starts from its own gate on that flop's output, beside the decode copy and the decoder, and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. The sense latch is a double-tail latch, because the StrongARM misread reads of 1 with its inputs near VDD (doc/failures.md).
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py, the rest is hand-written |
+| rtl/ | canter_ctrl.sv, the calibration controller |
+| benches/ | ngspice decks; checker, checker_inv, standby, standby_periphery and code_sweep come from scripts/netlist.py |
+| scripts/ | netlist.py, and butterfly.py which takes the hold margin from the hnm curves |
+| signoff/ | canter.toml, the locked limits' copy and the pending list |
+| tests/ | unit tests of the measurement code, test inputs in tests/cases, the planted fault in tests/faults |
+| doc/ | design_review.rst and failures.md |
+
+## CPU time
+
+A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. CPU_RECORD
