@@ -21,7 +21,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - The RBL swing was budgeted 20 times too slow (2.7 uA instead of about 50 uA of read current), so a delay line sized to it would pass at code 0 everywhere and trim nothing.
      - breaks calibration
      - Access budget re-derived from kit currents. The delay line is sized so that codes 0 and 1 fail on the replica at tt.
-     - checker prints the calibrated code; project row calibrated_code (2 to 4 at tt). The column bench that sweeps the codes and prints the RBL swing at SAE is not built yet (pending).
+     - code_sweep (one data column and the replica column read rows 0 and 1 at every code, printing the RBL swing at SAE) with project rows replica_first_pass (1 to 6 at every corner) and sweep_data_errors; checker prints the calibrated code, held by project row calibrated_code (2 to 4 at tt)
    * - DR3
      - Calibration reads one random replica cell through one random latch. A strong replica cell and an early replica latch against a weak data cell and a late data latch leave a 1.4 load ratio about 9 % short.
      - read margin under mismatch
@@ -51,7 +51,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - The latch input devices kick 1.5 to 2.6 fC into a 20 fF data RBL, 75 to 130 mV, which takes most of a read of 1's margin at ff.
      - reads of 1 at ff
      - Kickback has its own budget of 60 mV at ff beside leakage droop (40 mV) and neighbour coupling (30 mV).
-     - latch bench prints the kick on a 20 fF RBL. The column bench that reads a 1 among rows holding 0 at ff and ss is not built yet (pending).
+     - latch bench prints the kick on a 20 fF RBL (83 mV at ff, over the 60 mV budget, so still open). The column bench that reads a 1 among rows holding 0 at ff and ss is not built yet (pending).
    * - DR9
      - In a checkerboard every RBL reading 1 floats between two discharging RBLs. At minimum spacing the coupling costs 120 to 160 mV, and a one-column extraction drops it.
      - reads of 1 beside reads of 0
@@ -65,8 +65,8 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR11
      - User logic on the same clock drives a write at edge n and RST_N low after edge n+1. RST_N clears the WE flop about 0.5 ns after the edge that sampled the write, before WLEN_W is due, so the word keeps its old data or is partly written. No bench reads data written before a sleep.
      - data loss at sleep
-     - RST_N must stay high for one full cycle after the edge that samples the last write (stated in the README's port table). A run that writes, sleeps at that limit, wakes, recalibrates and reads without rewriting is still to be built.
-     - not yet covered (pending)
+     - RST_N must stay high for one full cycle after the edge that samples the last write (stated in the README's port table).
+     - retention bench (two words written, RST_N falling 0.5 ns after the edge one cycle after the last write, woken, recalibrated, read without rewriting); project row sleep_retention at tt, the other corners by `make retention-corners` outside CI
    * - DR12
      - If every code fails (a broken replica, a replica too slow for code 7), the controller sets CODE 7, CAL_FAIL and READY, data still reads correctly with the longest delay, and every row passes.
      - a failed calibration looks healthy

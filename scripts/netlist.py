@@ -69,6 +69,10 @@ def replica_column():
     return "\n".join(lines) + "\n"
 
 
+# the levels above the leaf cells, which signoff supplies
+MACRO_INCLUDES = [".include spice/canter_cell8t.sp", ".include spice/canter_column.sp",
+                  ".include spice/canter_replica_column.sp", ".include spice/canter.sp"]
+
 TOP_PORTS = f"CLK RST_N EN WE {bus('A', 4)} {bus('D', BITS)} {bus('Q', BITS)} READY CAL_FAIL {bus('CODE', 3)} VDD VSS"
 
 
@@ -160,10 +164,7 @@ def checker(inverse):
     name = "checker_inv" if inverse else "checker"
     lines = [f"Canter {name}: calibration, {'inverse ' if inverse else ''}checkerboard written to 16 words and read back",
              HEADER,
-             ".include spice/canter_cell8t.sp",
-             ".include spice/canter_column.sp",
-             ".include spice/canter_replica_column.sp",
-             ".include spice/canter.sp",
+             *MACRO_INCLUDES,
              "",
              "vsup vdd 0 {vdd}",
              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
@@ -241,10 +242,7 @@ def retention():
     setup = lambda edge: edge_ns(edge) - PERIOD_NS / 2
     lines = ["Canter retention: write, sleep at the earliest RST_N fall, wake, recalibrate, read without rewriting",
              HEADER,
-             ".include spice/canter_cell8t.sp",
-             ".include spice/canter_column.sp",
-             ".include spice/canter_replica_column.sp",
-             ".include spice/canter.sp",
+             *MACRO_INCLUDES,
              "",
              "vsup vdd 0 {vdd}",
              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
@@ -342,10 +340,7 @@ def latch_states(replica):
 def standby():
     lines = ["Canter standby: woken, RST_N falls during calibration, clock stops low",
              HEADER,
-             ".include spice/canter_cell8t.sp",
-             ".include spice/canter_column.sp",
-             ".include spice/canter_replica_column.sp",
-             ".include spice/canter.sp",
+             *MACRO_INCLUDES,
              ""]
     lines += standby_stimulus()
     lines += ["",
