@@ -28,15 +28,15 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from one `signoff run signoff/canter.toml` of this tree (`make test`, 2026-12-25), with every block as schematic transistors and no layout extracted yet. A dash means the run gave no figure there; the reason is in signoff/pending.
+The figures below come from one `signoff run signoff/canter.toml` of this tree (`make test`, 2026-12-25), with every block as schematic transistors and no layout extracted yet. In that run the two sf runs hit signoff's 30-minute limit, so the sf column of the checker comes from a `signoff sim` of the checker at sf, and the inverse run at sf has no figure yet (a dash). The whole-macro benches now have 60 minutes.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| checkerboard errors (bits) | 0 | 0 | 0 | 0 | SF_CHK_ERR | 0 |
-| inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | SF_INV_ERR | 0 |
-| read access, worst bit (ns) | 8 (stretch 5) | 1.40 | 2.34 | 1.30 | SF_CHK_TA | 1.96 |
-| calibration (cycles) | 40 | 14 | 14 | 18 | SF_CHK_CAL | 18 |
-| calibrated code | 2 to 4 at tt (own row) | 1 | 1 | 3 | SF_CHK_CODE | 3 |
+| checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | - | 0 |
+| read access, worst bit (ns) | 8 (stretch 5) | 1.40 | 2.34 | 1.30 | 2.01 | 1.96 |
+| calibration (cycles) | 40 | 14 | 14 | 18 | 14 | 18 |
+| calibrated code | 2 to 4 at tt (own row) | 1 | 1 | 3 | 1 | 3 |
 | read current at 50 MHz (mA) | 1 | 0.144 | | | | |
 | hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | |
 | standby current, whole macro (uA) | 20 (stretch 8) | | | 1.68 (1.95 V, 125 C) | | |
@@ -45,7 +45,7 @@ The figures below come from one `signoff run signoff/canter.toml` of this tree (
 | smallest delay step (ps) | positive (own row) | 79.8 | 82.4 | 71.4 | 64.9 | 110.6 |
 | retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | |
 
-At tt and ss the whole macro calibrates to code 1, so code 0 already reads the replica there, while the one-column code_sweep bench fails codes 0 and 1 at every corner. The difference is the SAE tree: 17 latches on SAE in the macro against two in code_sweep make SAE later in the macro. The row calibrated_code is open for it, and the data still reads without error at code 1.
+At tt and ss the whole macro calibrates to code 1, so code 0 already reads the replica there, while the one-column code_sweep bench fails codes 0 and 1 at every corner. code_sweep carries two latches on SAE and two columns on each RWL, where the macro carries 17 of each, and the heavier SAE tree is the likely cause of a later SAE in the macro. That has not been simulated on its own yet. The row calibrated_code is open for it, and the data still reads without error at code 1.
 
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
@@ -99,4 +99,4 @@ The timing block starts WLEN from a dummy kit flop whose reset follows the clock
 
 ## CPU time
 
-A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took SF_MINUTES minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time, against the 30-minute aim for the whole of CI. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). CI stays inside its 120 minutes. The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
+A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took 32 minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time, against the 30-minute aim for the whole of CI. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). CI stays inside its 120 minutes. The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
