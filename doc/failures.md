@@ -40,3 +40,6 @@ A deck with `.meas` lines in the netlist and a `run` in `.control` runs the tran
 
 ## CPU time of a whole-macro run
 A checker run took 27 minutes of CPU at tt with the trapezoidal rule: about 30 ms per Newton iteration for about 3,800 kit devices, four iterations per time point, and about 60 s for the operating point. Gear integration cut the rejected steps. The figures with Gear are in the README.
+
+## Whole-macro runs at sf timed out
+In the first full run the checker and inverse runs at sf were still running when signoff's default 30-minute limit ended them, so six rows had no figure at sf. A run of its own took 32 minutes at sf. The whole-macro benches now have 60 minutes.
