@@ -7,7 +7,7 @@ CORNER ?= tt
 # a whole-macro run holds about 3 GB while ngspice expands the kit's models, so fewer runs than cores go side by side
 JOBS ?= 6
 
-GENERATED := spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
+GENERATED := spice/canter_row_decoder.sp spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
 	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp benches/retention.sp
 
 .PHONY: all rtl netlists check-netlists sim unit test lock clean retention-corners
@@ -24,10 +24,12 @@ build/rtl/canter_ctrl.vvp: rtl/canter_ctrl.sv
 # regular netlists and whole-macro decks, committed beside their generator
 netlists:
 	$(PYTHON) scripts/netlist.py
+	$(PYTHON) scripts/row_decoder.py
 
 check-netlists:
 	@rm -rf build/netlists && mkdir -p build/netlists/spice build/netlists/benches
 	$(PYTHON) scripts/netlist.py --root build/netlists
+	$(PYTHON) scripts/row_decoder.py --root build/netlists
 	@for file in $(GENERATED); do cmp $$file build/netlists/$$file || { echo "$$file differs from scripts/netlist.py: run make netlists"; exit 1; }; done
 
 # main job: the checker at one corner

@@ -89,14 +89,14 @@ The timing block starts WLEN from a dummy kit flop whose reset follows the clock
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py, the rest is hand-written |
+| spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py and canter_row_decoder.sp by scripts/row_decoder.py, the rest is hand-written |
 | rtl/ | canter_ctrl.sv, the calibration controller |
-| benches/ | ngspice decks; checker, checker_inv, standby, standby_periphery and code_sweep come from scripts/netlist.py |
-| scripts/ | netlist.py, and butterfly.py which takes the hold margin from the hnm curves |
+| benches/ | ngspice decks; checker, checker_inv, standby, standby_periphery, code_sweep and retention come from scripts/netlist.py, the rest is hand-written |
+| scripts/ | netlist.py and row_decoder.py, and butterfly.py which takes the hold margin from the hnm curves |
 | signoff/ | canter.toml, the locked limits' copy and the pending list |
 | tests/ | unit tests of the measurement code, test inputs in tests/cases, the planted fault in tests/faults |
 | doc/ | design_review.rst and failures.md |
 
 ## CPU time
 
-A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took 32 minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time, against the 30-minute aim for the whole of CI. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). CI stays inside its 120 minutes. The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
+A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took 32 minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time, against the 30-minute aim for the whole of CI. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
