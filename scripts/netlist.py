@@ -133,6 +133,14 @@ def pwl(changes, name, node):
     return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {node} {SOURCE_OHMS}"]
 
 
+def opposite_data(pattern, words):
+    """.ic lines that start each listed word of every column holding the opposite of pattern[word]."""
+    return [".ic " + " ".join(f"v(xdut.xcol{bit}.xcell{word}.q)={'0' if pattern[word][bit] else '1.5'}" for word in words) for bit in range(BITS)]
+
+
+CONTROL_START = [".control", "set num_threads=1", "run", "let half = vdd_level/2"]
+
+
 def read_checks(reads):
     """Control lines that give errors and t_access_ns from reads of (edge time in ns, bit, expected level).
 
@@ -194,19 +202,14 @@ def checker(inverse):
     lines += ["cready ready 0 5f", "ccal_fail cal_fail 0 5f"] + [f"ccode{bit} code{bit} 0 5f" for bit in range(3)]
     # Every cell starts holding the opposite of what is written, so every write must flip its cell.
     lines += ["", "* array starts with the opposite data"]
-    for bit in range(BITS):
-        values = " ".join(f"v(xdut.xcol{bit}.xcell{word}.q)={'0' if pattern[word][bit] else '1.5'}" for word in range(ROWS))
-        lines.append(f".ic {values}")
+    lines += opposite_data(pattern, range(ROWS))
     lines += ["",
               f".save v(clk) v(rst_n) v(ready) v(cal_fail) {' '.join(f'v(code{bit})' for bit in range(3))} {' '.join(f'v(q{bit})' for bit in range(BITS))} i(vsup)",
               f".tran 0.5n {end_ns:.1f}n",
               "",
               ".csparam vdd_level = {vdd}",
               "",
-              ".control",
-              "set num_threads=1",
-              "run",
-              "let half = vdd_level/2",
+              *CONTROL_START,
               "",
               "* calibration: the figure exists only where READY rose with CAL_FAIL low",
               "let ready_clean = v(ready) - v(cal_fail)",
@@ -269,17 +272,13 @@ def retention():
               ""]
     lines += [f"cq{bit} q{bit} 0 {LOAD_Q_FF}f" for bit in range(BITS)]
     lines += ["", "* the two words start with the opposite data"]
-    for bit in range(BITS):
-        lines.append(".ic " + " ".join(f"v(xdut.xcol{bit}.xcell{word}.q)={'0' if words[word][bit] else '1.5'}" for word in reads))
+    lines += opposite_data(words, reads)
     lines += ["",
               f".save v(clk) v(rst_n) v(ready) v(cal_fail) {' '.join(f'v(q{bit})' for bit in range(BITS))}",
               f".tran 0.5n {end_ns:.1f}n",
               ".csparam vdd_level = {vdd}",
               "",
-              ".control",
-              "set num_threads=1",
-              "run",
-              "let half = vdd_level/2",
+              *CONTROL_START,
               "",
               "* the second calibration must finish, with CAL_FAIL low, before the reads",
               "let ready_clean = v(ready) - v(cal_fail)",
@@ -429,10 +428,7 @@ def code_sweep():
               f".tran 0.5n {edge_ns(sweep_first + len(reads)):.1f}n",
               ".csparam vdd_level = {vdd}",
               "",
-              ".control",
-              "set num_threads=1",
-              "run",
-              "let half = vdd_level/2",
+              *CONTROL_START,
               "let first_pass = 8",
               "let replica_swing = v(vref) - v(xrep.rbl)",
               "let data_swing = v(vref) - v(xcol.rbl)"]
