@@ -45,7 +45,7 @@ The figures below come from one `signoff run signoff/canter.toml` of this tree (
 | smallest delay step (ps) | positive (own row) | 79.8 | 82.4 | 71.4 | 64.9 | 110.6 |
 | retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | |
 
-At tt and ss the whole macro calibrates to code 1, so code 0 already reads the replica there, while the one-column code_sweep bench fails codes 0 and 1 at every corner. code_sweep carries two latches on SAE and two columns on each RWL, where the macro carries 17 of each, and the heavier SAE tree is the likely cause of a later SAE in the macro. That has not been simulated on its own yet. The row calibrated_code is open for it, and the data still reads without error at code 1.
+At tt and ss the whole macro calibrates to code 1, so code 0 already reads the replica there, while the one-column code_sweep bench fails codes 0 and 1 at every corner. code_sweep carries two latches on SAE and two columns on each RWL, where the macro carries 17 of each. A copy of code_sweep run by hand at tt with 15 more latches on SAE first passes at code 0, with only the macro's RWL load added at code 3, and with both at code 1, so the SAE tree of 17 latches makes SAE late in the macro. The row calibrated_code is open for it, and the data still reads without error at code 1.
 
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
