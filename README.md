@@ -43,7 +43,7 @@ The figures below come from one `signoff run signoff/canter.toml` of this tree (
 | standby current, periphery alone (uA) | own row | | | 1.58 (1.95 V, 125 C) | | |
 | first passing code in code_sweep | 1 to 6 (own row) | 2 | 3 | 2 | 3 | 2 |
 | smallest delay step (ps) | positive (own row) | 79.8 | 82.4 | 71.4 | 64.9 | 110.6 |
-| retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | |
+| retention after a sleep (bits) | 0 (own row, tt) | 0 | 0 (own run) | | | |
 
 At tt and ss the whole macro calibrates to code 1, so code 0 already reads the replica there, while the one-column code_sweep bench fails codes 0 and 1 at every corner. code_sweep carries two latches on SAE and two columns on each RWL, where the macro carries 17 of each. A copy of code_sweep run by hand at tt with 15 more latches on SAE first passes at code 0, with only the macro's RWL load added at code 3, and with both at code 1, so the SAE tree of 17 latches makes SAE late in the macro. The row calibrated_code is open for it, and the data still reads without error at code 1.
 
