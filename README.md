@@ -28,12 +28,12 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from one `signoff run signoff/canter.toml` of this tree (`make test`, 2026-12-25), with every block as schematic transistors and no layout extracted yet. In that run the two sf runs hit signoff's 30-minute limit, so the sf column of the checker comes from a `signoff sim` of the checker at sf, and the inverse run at sf has no figure yet (a dash). The whole-macro benches now have 60 minutes.
+The figures below come from one `signoff run signoff/canter.toml` of this tree (`make test`, 2026-12-25), with every block as schematic transistors and no layout extracted yet. In that run the two sf runs hit signoff's 30-minute limit, so the sf column comes from the `.ci/run` that followed on a clean clone (whole-macro benches allowed 60 minutes), which gave the same figures as that run at every other corner.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | - | 0 |
+| inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read access, worst bit (ns) | 8 (stretch 5) | 1.40 | 2.34 | 1.30 | 2.01 | 1.96 |
 | calibration (cycles) | 40 | 14 | 14 | 18 | 14 | 18 |
 | calibrated code | 2 to 4 at tt (own row) | 1 | 1 | 3 | 1 | 3 |
@@ -99,4 +99,4 @@ The timing block starts WLEN from a dummy kit flop whose reset follows the clock
 
 ## CPU time
 
-A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took 32 minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time, against the 30-minute aim for the whole of CI. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
+A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took 32 minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time. The `.ci/run` on a clean clone, six runs side by side, took 54 minutes (3,224 s) in all, against the 30-minute aim, and 29 minutes for the checker at sf. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
