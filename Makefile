@@ -30,7 +30,7 @@ check-netlists:
 	@rm -rf build/netlists && mkdir -p build/netlists/spice build/netlists/benches
 	$(PYTHON) scripts/netlist.py --root build/netlists
 	$(PYTHON) scripts/row_decoder.py --root build/netlists
-	@for file in $(GENERATED); do cmp $$file build/netlists/$$file || { echo "$$file differs from scripts/netlist.py: run make netlists"; exit 1; }; done
+	@for file in $(GENERATED); do cmp $$file build/netlists/$$file || { echo "$$file differs from its generator: run make netlists"; exit 1; }; done
 
 # main job: the checker at one corner
 sim: rtl

@@ -123,6 +123,17 @@ def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index
 
 
+def setup_ns(edge):
+    """Inputs change in the low phase before the edge that samples them."""
+    return edge_ns(edge) - PERIOD_NS / 2
+
+
+# the bench supply and the 50 MHz clock through its source impedance
+SUPPLY_AND_CLOCK = ["vsup vdd 0 {vdd}",
+                    f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+                    f"rclk clk_src clk {CLOCK_OHMS}"]
+
+
 def pwl(changes, name, node):
     """A PWL source through the bench's source impedance; changes is a list of (time_ns, level 0/1)."""
     points, level = ["0 0"], 0
@@ -167,27 +178,23 @@ def checker(inverse):
     accesses = [("w", word) for word in range(ROWS)] + [("r", ROWS - 1)] + [("r", word) for word in range(ROWS)]
     first_read = FIRST_USER_EDGE + ROWS + 1
     end_ns = edge_ns(FIRST_USER_EDGE + len(accesses))
-    # inputs change in the low phase before the edge that samples them
-    setup = lambda edge: edge_ns(edge) - PERIOD_NS / 2
     name = "checker_inv" if inverse else "checker"
     lines = [f"Canter {name}: calibration, {'inverse ' if inverse else ''}checkerboard written to 16 words and read back",
              HEADER,
              *MACRO_INCLUDES,
              "",
-             "vsup vdd 0 {vdd}",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
-             f"rclk clk_src clk {CLOCK_OHMS}"]
+             *SUPPLY_AND_CLOCK]
     lines += pwl([(RELEASE_NS, 1)], "rst", "rst_n")
     enable, write, address, data = [], [], [[] for _ in range(4)], [[] for _ in range(BITS)]
     for step, (kind, word) in enumerate(accesses):
-        time = setup(FIRST_USER_EDGE + step)
+        time = setup_ns(FIRST_USER_EDGE + step)
         enable.append((time, 1))
         write.append((time, int(kind == "w")))
         for bit in range(4):
             address[bit].append((time, (word >> bit) & 1))
         for bit in range(BITS):
             data[bit].append((time, pattern[word][bit] if kind == "w" else 0))
-    stop = setup(FIRST_USER_EDGE + len(accesses))
+    stop = setup_ns(FIRST_USER_EDGE + len(accesses))
     lines += pwl(enable + [(stop, 0)], "en", "en")
     lines += pwl(write + [(stop, 0)], "we", "we")
     for bit in range(4):
@@ -215,7 +222,7 @@ def checker(inverse):
               "let ready_clean = v(ready) - v(cal_fail)",
               "meas tran t_good when ready_clean=$&half rise=1",
               f"let cal_cycles = ceil((t_good - {RELEASE_NS}e-9)/{PERIOD_NS}e-9)"]
-    lines += [f"meas tran code{bit}_v find v(code{bit}) at={setup(FIRST_USER_EDGE)}n" for bit in range(3)]
+    lines += [f"meas tran code{bit}_v find v(code{bit}) at={setup_ns(FIRST_USER_EDGE)}n" for bit in range(3)]
     lines += ["let code = (code0_v gt half) + 2*(code1_v gt half) + 4*(code2_v gt half)",
               ""]
     lines += read_checks([(edge_ns(first_read + read), bit, pattern[read][bit]) for read in range(ROWS) for bit in range(BITS)])
@@ -242,19 +249,16 @@ def retention():
     first_read = last_write + 4 + FIRST_USER_EDGE
     reads = [5, 10]
     end_ns = edge_ns(first_read + len(reads))
-    setup = lambda edge: edge_ns(edge) - PERIOD_NS / 2
     lines = ["Canter retention: write, sleep at the earliest RST_N fall, wake, recalibrate, read without rewriting",
              HEADER,
              *MACRO_INCLUDES,
              "",
-             "vsup vdd 0 {vdd}",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
-             f"rclk clk_src clk {CLOCK_OHMS}"]
+             *SUPPLY_AND_CLOCK]
     lines += pwl([(RELEASE_NS, 1), (sleep_ns, 0), (wake_ns, 1)], "rst", "rst_n")
     accesses = {FIRST_USER_EDGE: ("w", 5), last_write: ("w", 10)} | {first_read + step: ("r", word) for step, word in enumerate(reads)}
     enable, write, address, data = [], [], [[] for _ in range(4)], [[] for _ in range(BITS)]
     for edge in range(FIRST_USER_EDGE, first_read + len(reads) + 1):
-        time = setup(edge)
+        time = setup_ns(edge)
         kind, word = accesses.get(edge, ("idle", 0))
         enable.append((time, int(kind != "idle")))
         write.append((time, int(kind == "w")))
@@ -391,16 +395,13 @@ def code_sweep():
              ".include spice/canter_column.sp",
              ".include spice/canter_replica_column.sp",
              "",
-             "vsup vdd 0 {vdd}",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
-             f"rclk clk_src clk {CLOCK_OHMS}",
+             *SUPPLY_AND_CLOCK,
              "xck clk 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4"]
     reads = [(code, row) for code in range(8) for row in (0, 1)]
-    setup = lambda edge: edge_ns(edge) - PERIOD_NS / 2
     lines += pwl([(0.0, 1)], "awake", "awake_in") + pwl([(0.0, 1)], "re", "re_d")
-    lines += pwl([(setup(sweep_first + step), row) for step, (code, row) in enumerate(reads)], "a0", "a0_d")
+    lines += pwl([(setup_ns(sweep_first + step), row) for step, (code, row) in enumerate(reads)], "a0", "a0_d")
     for bit in range(3):
-        lines += pwl([(setup(sweep_first + step), (code >> bit) & 1) for step, (code, row) in enumerate(reads)], f"c{bit}", f"code_d{bit}")
+        lines += pwl([(setup_ns(sweep_first + step), (code >> bit) & 1) for step, (code, row) in enumerate(reads)], f"c{bit}", f"code_d{bit}")
     lines += ["",
               "* the interface's flops and code latches",
               "xbuf_awake awake_in 0 0 vdd vdd awake sky130_fd_sc_hd__buf_1",
