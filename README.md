@@ -83,7 +83,7 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2 and carries 1.8 times a data RBL's load through a MIM capacitor (rbl_load prints 1.80 at tt, 1.68 at ff and 1.93 at ss). Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2 and carries 1.8 times a data RBL's load through a MIM capacitor (a `signoff sim` of rbl_load during design printed 1.80 at tt, 1.68 at ff and 1.93 at ss, with a latch whose input device is the one used now). Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
 The timing block starts WLEN from a dummy kit flop whose reset follows the clock, so WLEN tracks a real clock-to-Q. The delay line starts from its own gate on that flop's output, beside the decode copy and the decoder, and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. The sense latch is a double-tail latch, because the StrongARM misread reads of 1 with its inputs near VDD (doc/failures.md).
 
