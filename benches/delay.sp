@@ -32,15 +32,15 @@ xdly6 in6 lo6 hi6 hi6 sae6 vdd 0 canter_delay_line
 xtie7 0 0 vdd vdd hi7 lo7 sky130_fd_sc_hd__conb_1
 xdly7 in7 hi7 hi7 hi7 sae7 vdd 0 canter_delay_line
 
-* estimated SAE load, 17 latch clocks at 3 fF and 30 fF of wire
-csae0 sae0 0 81f
-csae1 sae1 0 81f
-csae2 sae2 0 81f
-csae3 sae3 0 81f
-csae4 sae4 0 81f
-csae5 sae5 0 81f
-csae6 sae6 0 81f
-csae7 sae7 0 81f
+* SAE load of the macro, 17 latch clocks and the tree's wire (about 139 fF)
+csae0 sae0 0 139f
+csae1 sae1 0 139f
+csae2 sae2 0 139f
+csae3 sae3 0 139f
+csae4 sae4 0 139f
+csae5 sae5 0 139f
+csae6 sae6 0 139f
+csae7 sae7 0 139f
 
 .save v(in0) v(sae0) v(in1) v(sae1) v(in2) v(sae2) v(in3) v(sae3) v(in4) v(sae4) v(in5) v(sae5) v(in6) v(sae6) v(in7) v(sae7)
 .tran 5p 12n

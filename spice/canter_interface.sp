@@ -7,7 +7,7 @@
 + AWAKE VDD VSS
 
 * clock
-* clkbuf_4 for the 25 clock pins of flops and latches, about 50 fF with wire
+* clkbuf_4 for the 23 clock pins of flops and latches, about 45 fF with wire
 xclk CLK VSS VSS VDD VDD clk_int sky130_fd_sc_hd__clkbuf_4
 * the controller clock is taken after the tree, so its outputs change after the flops and latches have closed
 xcclk clk_int VSS VSS VDD VDD C_CLK sky130_fd_sc_hd__buf_1
@@ -32,16 +32,16 @@ xawakeand awake_b C_RST_N VSS VSS VDD VDD AWAKE sky130_fd_sc_hd__and2_1
 * access select
 * until READY the controller owns RE and row A0, and A3..A1 and WE are held low
 xuserre WE EN VSS VSS VDD VDD user_re sky130_fd_sc_hd__nor2b_1
-xmuxre cal_re_b user_re ready_b VSS VSS VDD VDD re_d sky130_fd_sc_hd__mux2_1
-xandwe ready_b EN WE VSS VSS VDD VDD we_d sky130_fd_sc_hd__and3_1
+xmuxre cal_re_b user_re ready_b VSS VSS VDD VDD RE_I sky130_fd_sc_hd__mux2_1
+xandwe ready_b EN WE VSS VSS VDD VDD WE_I sky130_fd_sc_hd__and3_1
 xmuxa0 cal_row_b A0 ready_b VSS VSS VDD VDD a_d0 sky130_fd_sc_hd__mux2_1
 xanda1 ready_b A1 VSS VSS VDD VDD a_d1 sky130_fd_sc_hd__and2_1
 xanda2 ready_b A2 VSS VSS VDD VDD a_d2 sky130_fd_sc_hd__and2_1
 xanda3 ready_b A3 VSS VSS VDD VDD a_d3 sky130_fd_sc_hd__and2_1
 
-* access flops
-xffre clk_int re_d C_RST_N VSS VSS VDD VDD RE_I sky130_fd_sc_hd__dfrtp_1
-xffwe clk_int we_d C_RST_N VSS VSS VDD VDD WE_I sky130_fd_sc_hd__dfrtp_1
+* address flops
+* RE and WE leave unclocked; the timing block takes them in latches that are settled before its
+* dummy flop fires, and clears them while AWAKE is low
 xffa0 clk_int a_d0 VSS VSS VDD VDD AI0 sky130_fd_sc_hd__dfxtp_1
 xffa1 clk_int a_d1 VSS VSS VDD VDD AI1 sky130_fd_sc_hd__dfxtp_1
 xffa2 clk_int a_d2 VSS VSS VDD VDD AI2 sky130_fd_sc_hd__dfxtp_1
