@@ -4,22 +4,46 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/canter.toml
 CORNER ?= tt
-# a whole-macro run holds about 3 GB while ngspice expands the kit's models, so fewer runs than cores go side by side
-JOBS ?= 6
+# One run a core, but a whole-macro run holds about 3 GB while ngspice expands the kit's models,
+# so no more runs than 3 GB shares of the memory that is free.
+CORES := $(shell nproc)
+MEMORY_GB := $(shell awk '/MemAvailable/ {print int($$2/1048576)}' /proc/meminfo)
+JOBS ?= $(shell cores=$(CORES); shares=$$(( $(MEMORY_GB) / 3 )); [ $$shares -ge 1 ] || shares=1; [ $$cores -le $$shares ] && echo $$cores || echo $$shares)
+# the whole-macro decks' vector driver; the unit tests build their own copy on vectors of their own
+DRIVER ?= build/rtl/canter_driver.so
+DRIVER_OBJ ?= build/rtl/canter_driver_obj
+DRIVER_CASES ?= $(CURDIR)/tests/cases
 
 GENERATED := spice/canter_row_decoder.sp spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
-	benches/checker.sp benches/checker_inv.sp benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp benches/retention.sp
+	benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp
 
-.PHONY: all rtl netlists check-netlists sim unit test lock clean retention-corners
+.PHONY: all rtl netlists check-netlists sim unit test lock clean retention-corners layout layout-png drift column-mc
 
 all: rtl
 
 # controller image for d_cosim
-rtl: build/rtl/canter_ctrl.vvp
+rtl: build/rtl/canter_ctrl.vvp $(DRIVER)
 
 build/rtl/canter_ctrl.vvp: rtl/canter_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Bench driver of the whole-macro decks, a Verilator model for d_cosim. Icarus runs one simulation
+# a process, and the controller holds it. The ports go into the shim's headers as vlnggen writes them.
+NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+
+$(DRIVER): benches/canter_driver.sv benches/canter_driver_vectors.cpp
+	@rm -rf $(DRIVER_OBJ) && mkdir -p $(DRIVER_OBJ)
+	@printf '+define+CANTER_CASES=\\"%s\\"\n' "$(DRIVER_CASES)" > $(DRIVER_OBJ)/defines.vc
+	verilator --Mdir $(DRIVER_OBJ) --prefix Vlng -f $(DRIVER_OBJ)/defines.vc --cc $<
+	@echo > $(DRIVER_OBJ)/inouts.h
+	@sed -n 's/.*VL_IN\([0-9]*\)(&\(.*\);.*/VL_DATA(\1,\2/p' $(DRIVER_OBJ)/Vlng.h > $(DRIVER_OBJ)/inputs.h
+	@sed -n 's/.*VL_OUT\([0-9]*\)(&\(.*\);.*/VL_DATA(\1,\2/p' $(DRIVER_OBJ)/Vlng.h > $(DRIVER_OBJ)/outputs.h
+	verilator --Mdir $(DRIVER_OBJ) --prefix Vlng -f $(DRIVER_OBJ)/defines.vc --CFLAGS -fpic --CFLAGS -I$(NGSPICE_SHIM) \
+		--cc --build --exe $(NGSPICE_SHIM)/verilator_main.cpp $(NGSPICE_SHIM)/verilator_shim.cpp \
+		$(CURDIR)/benches/canter_driver_vectors.cpp $< > $(DRIVER_OBJ)/build.log
+	g++ --shared $(DRIVER_OBJ)/verilator_shim.o $(DRIVER_OBJ)/canter_driver_vectors.o $(DRIVER_OBJ)/verilated.o $(DRIVER_OBJ)/verilated_threads.o \
+		$(DRIVER_OBJ)/Vlng__ALL.a -pthread -o $@
 
 # regular netlists and whole-macro decks, committed beside their generator
 netlists:
@@ -39,8 +63,9 @@ sim: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl check-netlists unit
+test: rtl layout check-netlists unit
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) signoff/canter_column.toml
 
 lock:
 	$(SIGNOFF) lock
@@ -51,3 +76,24 @@ clean:
 # whole-macro runs kept out of CI for time: the retention run at the corners CI does not cover
 retention-corners: rtl
 	$(SIGNOFF) sim $(CONFIG) retention --corner ss,ff,sf,fs --out build/retention_corners
+
+# DR13 outside CI for time: each corner's code from every supply and temperature extreme, read at the
+# other three (20 column sweeps, about 45 minutes two at a time); writes doc/drift.md
+drift:
+	$(PYTHON) scripts/drift.py --jobs 2
+
+# drawn read column: the template writes the column and the three-column DR9 layout
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_GDS := build/gds/canter_column.gds build/gds/canter_column3.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/canter_template.py
+	$(LAYOUT_PYTHON) layout/canter_template.py --out build/gds
+
+layout-png: build/gds/canter_column.gds
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/canter_column.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# DR3 outside CI for time: 30 mismatch samples of the column deck at tt, ss and fs (about 225 CPU minutes)
+column-mc: rtl layout
+	$(SIGNOFF) sim mc/column_mc.toml column_mc -j $(JOBS) --out build/column_mc

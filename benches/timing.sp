@@ -65,7 +65,8 @@ xdec a0 a1 a2 a3 wlen_r wlen_w rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9
 xdel dly_in code0 code1 code2 sae vdd 0 canter_delay_line
 xref awake vref vdd 0 canter_reference
 
-* 17 columns' precharge, RBL and sense latch with its Q driver; SAE tree wire 30 fF
+* 17 columns' precharge, RBL and sense latch with its Q driver; SAE and PREB carry the drawn
+* columns' wire (13.1 and 4.5 fF each, extracted) and the trees' 30 fF
 xpre0 preb rbl0 vdd canter_precharge
 crbl0 rbl0 0 20f
 xsa0 sae rbl0 vref q0 vdd 0 canter_sense_latch
@@ -134,46 +135,47 @@ xpre16 preb rbl16 vdd canter_precharge
 crbl16 rbl16 0 20f
 xsa16 sae rbl16 vref q16 vdd 0 canter_sense_latch
 xbq16 q16 0 0 vdd vdd qo16 sky130_fd_sc_hd__buf_2
-csae sae 0 30f
-cpreb preb 0 30f
+csae sae 0 240f
+cpreb preb 0 102f
 
 * estimated wire on the enables
 cwlr wlen_r 0 20f
 cwlw wlen_w 0 20f
 
-* wordlines: 17 read-access gates or 32 write-access gates (0.75 fF each) and 20 fF of wire
-crwl0 rwl0 0 33f
-cwwl0 wwl0 0 44f
-crwl1 rwl1 0 33f
-cwwl1 wwl1 0 44f
-crwl2 rwl2 0 33f
-cwwl2 wwl2 0 44f
-crwl3 rwl3 0 33f
-cwwl3 wwl3 0 44f
-crwl4 rwl4 0 33f
-cwwl4 wwl4 0 44f
-crwl5 rwl5 0 33f
-cwwl5 wwl5 0 44f
-crwl6 rwl6 0 33f
-cwwl6 wwl6 0 44f
-crwl7 rwl7 0 33f
-cwwl7 wwl7 0 44f
-crwl8 rwl8 0 33f
-cwwl8 wwl8 0 44f
-crwl9 rwl9 0 33f
-cwwl9 wwl9 0 44f
-crwl10 rwl10 0 33f
-cwwl10 wwl10 0 44f
-crwl11 rwl11 0 33f
-cwwl11 wwl11 0 44f
-crwl12 rwl12 0 33f
-cwwl12 wwl12 0 44f
-crwl13 rwl13 0 33f
-cwwl13 wwl13 0 44f
-crwl14 rwl14 0 33f
-cwwl14 wwl14 0 44f
-crwl15 rwl15 0 33f
-cwwl15 wwl15 0 44f
+* wordlines: 17 read-access gates or 32 write-access gates (0.75 fF each) and the drawn
+* columns' wire (3.9 fF a column on RWL, 5.7 on WWL, extracted)
+crwl0 rwl0 0 75f
+cwwl0 wwl0 0 115f
+crwl1 rwl1 0 75f
+cwwl1 wwl1 0 115f
+crwl2 rwl2 0 75f
+cwwl2 wwl2 0 115f
+crwl3 rwl3 0 75f
+cwwl3 wwl3 0 115f
+crwl4 rwl4 0 75f
+cwwl4 wwl4 0 115f
+crwl5 rwl5 0 75f
+cwwl5 wwl5 0 115f
+crwl6 rwl6 0 75f
+cwwl6 wwl6 0 115f
+crwl7 rwl7 0 75f
+cwwl7 wwl7 0 115f
+crwl8 rwl8 0 75f
+cwwl8 wwl8 0 115f
+crwl9 rwl9 0 75f
+cwwl9 wwl9 0 115f
+crwl10 rwl10 0 75f
+cwwl10 wwl10 0 115f
+crwl11 rwl11 0 75f
+cwwl11 wwl11 0 115f
+crwl12 rwl12 0 75f
+cwwl12 wwl12 0 115f
+crwl13 rwl13 0 75f
+cwwl13 wwl13 0 115f
+crwl14 rwl14 0 75f
+cwwl14 wwl14 0 115f
+crwl15 rwl15 0 75f
+cwwl15 wwl15 0 115f
 
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0
 .save v(clk) v(xdut.ck) v(xdut.ckd) v(xdut.path0) v(xdec.pa0) v(xdec.pb0) v(preb) v(wlen_r) v(wlen_w) v(dly_in) v(sae) v(rwl0) v(rwl5) v(rwl10) v(rwl15) v(wwl5) v(wwl15) v(awake)

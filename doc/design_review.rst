@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it.
+The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +26,16 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - Calibration reads one random replica cell through one random latch. A strong replica cell and an early replica latch against a weak data cell and a late data latch leave a 1.4 load ratio about 9 % short.
      - read margin under mismatch
      - Both replica terms are in the sense budget, and the replica RBL carries 1.8 times a data RBL's load (1.55 needed).
-     - rbl_load prints the ratio. column_mc (mismatch on data and replica cells and latches at tt, ss, fs) is not built yet (pending).
+     - rbl_load prints the ratio (row rbl_ratio). column_mc (mismatch on every cell and latch of a data and the replica column, the controller's trim rule, 30 samples at tt, ss and fs) is built; at about 225 CPU minutes it runs outside CI by `make column-mc` (doc/column_mc.md).
    * - DR4
      - Only the data column is drawn. An extracted data RBL 25 % above the estimate takes the load ratio from 1.4 to 1.12.
      - read margin on the extracted column
      - The replica's extra load is set from the extracted data RBL, and a bench prints the ratio on the extracted netlists.
-     - not yet covered: the drawn column does not exist yet (pending)
+     - The replica RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the extracted data RBL; row rbl_ratio (at least 1.55) on the extracted column, 1.68 at ff to 1.91 at ss
    * - DR5
      - With the clock stopped together with RST_N, a synchronised AWAKE stays high and the divider alone draws about 24 uA at ff, 1.95 V, 125 C.
      - breaks standby_leakage
-     - RST_N low clears AWAKE, the state machine and the RE and WE flops asynchronously. AWAKE is gated with RST_N in a kit AND. Only the release is synchronised.
+     - RST_N low clears AWAKE, the state machine and (through AWAKE) the RE and WE latches asynchronously. AWAKE is gated with RST_N in a kit AND. Only the release is synchronised.
      - standby bench (woken, RST_N falls during calibration, clock stops, current taken after settling). The controller's own reset test is not built yet (pending).
    * - DR6
      - A flat cell subcircuit cannot be opened for a butterfly, and a retyped copy measures another circuit.
@@ -51,12 +51,12 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - The latch input devices kick 1.5 to 2.6 fC into a 20 fF data RBL, 75 to 130 mV, which takes most of a read of 1's margin at ff.
      - reads of 1 at ff
      - Kickback has its own budget of 60 mV at ff beside leakage droop (40 mV) and neighbour coupling (30 mV).
-     - latch bench prints the kick on a 20 fF RBL (83 mV at ff, over the 60 mV budget, so still open). The column bench that reads a 1 among rows holding 0 at ff and ss is not built yet (pending).
+     - latch bench prints the kick on a 20 fF RBL; the column bench reads a 1 among rows holding 0 on the extracted column at the trim search's code and prints RBL above VREF until the latch decides, after kick and droop (rows read1_margin at ff, fs and ss, and column_errors)
    * - DR9
      - In a checkerboard every RBL reading 1 floats between two discharging RBLs. At minimum spacing the coupling costs 120 to 160 mV, and a one-column extraction drops it.
      - reads of 1 beside reads of 0
      - The layout template shields each RBL with supply lines inside the column pitch.
-     - not yet covered: needs the drawn column and a three-column extraction (pending)
+     - neighbour bench on the three-column extraction (canter_column.toml): coupling 0.04 % of the RBL and 0.6 to 0.75 mV of droop, rows rbl_neighbour_coupling and rbl_neighbour_droop
    * - DR10
      - Periphery leakage was budgeted at 2.5 uA, while the kit's cells and off PMOS scaled to 125 C give 3 to 7 uA, so the macro comes to 7 to 11 uA.
      - standby stretch
@@ -76,4 +76,59 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - A chip calibrated hot at 1.95 V that drifts to cold at 1.6 V while awake can need several codes more than its guard, so stored zeros read as ones. Every bench calibrates and reads at one supply and temperature.
      - read errors after drift
      - For each process corner, the code calibrated at each supply and temperature extreme must read without error at the others, and the delay line's tracking or the guard must be sized to meet it.
-     - not yet covered (pending)
+     - `make drift` outside CI, recorded in doc/drift.md (60 cross reads, all without error, on the tree before the final delay line; to be rerun)
+   * - DR14
+     - The sense latch was a double-tail latch where the specification names a StrongARM, chosen after reads of 1 flipped under the trapezoidal rule.
+     - the specification's block is not built
+     - An NMOS-input StrongARM with all four inner nodes reset and a NAND SR latch, run under Gear.
+     - latch bench at the five corners (reads of 1 and of 0), code_sweep and the checker; latch_offset with 30 samples (row latch_offset_sigma, 40 mV against the 12 mV budget, pending)
+   * - DR15
+     - The dummy flop ran on CK and the RE flop on the heavier clk_int, so the first read after a non-read, which is calibration's only read at code 0, fired SAE 75 to 154 ps late and passed falsely.
+     - breaks calibration
+     - RE and WE are taken by latches that open once CLK and PATH are both low and close at CK rise, so they are settled before the dummy flop fires.
+     - timing bench with the interface's clock tree and the macro's loads, row sae_first_read (first against back-to-back SAE within 12 ps)
+   * - DR16
+     - After a read, RE fell only after PATH0 rose, so a write or idle cycle could put a runt on DLY_IN and fire SAE on precharged bitlines, flipping Q.
+     - wrong read data in normal use
+     - The same access latches: RE_L never moves while PATH0 or PATH is high.
+     - timing bench row sae_runt (SAE in the write and idle cycles after a read); checker reads, idles, writes and reads again, row q_held
+   * - DR17
+     - A StrongARM's outputs reset high, so the NOR SR latch of the double-tail latch would force Q to 0 in every low phase.
+     - breaks every read of 1
+     - A NAND SR latch, with the devices that the StrongARM drives at the foot of each stack (at the top they gave 25 mV of hysteresis).
+     - latch bench, code_sweep, checker
+   * - DR18
+     - The dummy flop's reset was released on the clock edge that it samples.
+     - timing start can fail under mismatch
+     - The flop is clocked one kit buffer after CK, while its RESET_B is CK.
+     - recovery bench, rows recovery_margin (five corners) and recovery_margin_mismatch (30 samples at tt and ss)
+   * - DR19
+     - The design benches carried lighter loads than the macro (81 against about 139 fF on SAE, two columns on each RWL, a lightly loaded clock), so they judged a faster circuit.
+     - design benches misjudge the macro
+     - code_sweep, column, timing and delay carry 17 latches and the drawn columns' extracted wire on SAE, PREB and the wordlines, and the interface's clock tree.
+     - code_sweep's first pass plus one against the checker's CODE at each corner (README)
+   * - DR20
+     - At fs, 1.6 V and 125 C a read of 1 keeps about 40 mV after the kick, droop, coupling and offset budgets.
+     - reads of 1 at fs
+     - The read-of-1 margin is a row at ff, fs and ss.
+     - column bench, row read1_margin
+   * - DR21
+     - Whole-macro runs took 26 to 32 minutes of CPU and the patterns lived in generated PWL.
+     - CI time, test inputs
+     - KLU, patterns as vector files in tests/cases replayed by a driver from READY on, short hand-written decks with measures in .control loops.
+     - CPU times in the README; CI's summed CPU is still over 200 minutes (pending cpu_budget)
+   * - DR22
+     - With the default trtol, one Gear step covered the StrongARM's whole integration and settled on the wrong state (a read of 1 with RBL 244 mV above VREF read 0).
+     - wrong decisions in simulation
+     - trtol=3 in the configuration's options.
+     - code_sweep at five corners passes monotonically in the code
+   * - DR23
+     - The drawn column carries 13.1 fF of SAE wire, so the macro's SAE load is about 330 fF and code 0 passed on the replica at tt, while a code_sweep without that wire failed codes 0 to 2.
+     - breaks calibration
+     - code_sweep and column carry the extracted wire of the other 15 columns; the SAE driver is 5.04/2.52.
+     - code_sweep and the checker's calibrated code (row calibrated_code)
+   * - DR24
+     - The kit's mismatch gives the 1.0/0.15 input pair about 59 mV of offset sigma; a pair wide enough for 12 mV kicks a floating RBL by 190 mV.
+     - read margin under mismatch
+     - Longer latch devices (40 mV); kick cancellation by SAE-driven channels was tried and lifted the RBL ahead of the decision, flipping reads of 0.
+     - latch_offset (row latch_offset_sigma, pending); read1_margin uses the measured sigma

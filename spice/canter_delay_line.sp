@@ -6,7 +6,7 @@
 * stage weights of 1, 2 and 4 steps; stage 3 drives the output driver, so its
 * ratio is lower than 4.
 .param lstep=0.35 wleg=2.52
-.param l0={lstep} l1={2.3*lstep} l2={3.3*lstep}
+.param l0={lstep} l1={2.3*lstep} l2={2.6*lstep}
 
 * One starved stage per CODE bit, each followed by a plain inverter, so the
 * bits add their steps independently. The long device is gated by the stage
@@ -43,8 +43,10 @@ xs3n S3 R2 F3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xs3l F3 R2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l2} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3g F3 CODE2B VSS VSS sky130_fd_pr__nfet_01v8 w={wleg} l=0.15 ad={wleg*0.29} as={wleg*0.29} pd={2*(wleg+0.29)} ps={2*(wleg+0.29)}
 
-* SAE driver, 17 latch clocks and the tree. The line keeps standard-Vt pfets because they
-* drive its rising edges; the three that are off in standby leak about 1.6 uA at ff, 125 C.
-xd2p SAE S3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xd2n SAE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* SAE driver, 17 latch clocks, the drawn columns' SAE wire (13 fF each) and the tree, about
+* 330 fF. At 3.36/1.68 it fired SAE so late that code 0 passed on the replica at tt; at 6.72/3.36
+* the first pass moved to 3 at tt and 4 at ss. The line keeps standard-Vt pfets because they
+* drive its rising edges; the three that are off in standby leak about 2 uA at ff, 125 C.
+xd2p SAE S3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xd2n SAE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends canter_delay_line

@@ -34,12 +34,8 @@ xdw WLWN VSS VSS VDD VDD WLEN_W sky130_fd_sc_hd__inv_4
 * Delay line start, a gate of its own on the dummy flop's output. Taken after WLEN_R it would
 * also wait for the decode copy, the WLEN_R driver and the decoder, and code 0 could not fire
 * before the replica has swung. Both paths are kit gates, so their ratio tracks the corners.
-* The kit delay buffer holds codes 0 and 1 failing on the replica at tt with the drawn column's
-* RBL (code_sweep first passes at code 2 at tt, ss and ff, 1 at sf and 3 at fs); dlygate4sd3
-* moved the first pass from 0 to 3 across the corners, while sd1 moved every corner alike.
 xgd PATH0 RE_L AWAKE VSS VSS VDD VDD DLYN sky130_fd_sc_hd__nand3_1
-xdd DLYN VSS VSS VDD VDD DLY0 sky130_fd_sc_hd__inv_1
-xddl DLY0 VSS VSS VDD VDD DLY_IN sky130_fd_sc_hd__dlygate4sd1_1
+xdd DLYN VSS VSS VDD VDD DLY_IN sky130_fd_sc_hd__inv_1
 
 * Precharge turns on only with CLK low, AWAKE high and both enables low for
 * a while. The buffer after the OR stands for the wordline driver, so PREB

@@ -43,3 +43,24 @@ A checker run took 27 minutes of CPU at tt with the trapezoidal rule: about 30 m
 
 ## Whole-macro runs at sf timed out
 In the first full run the checker and inverse runs at sf were still running when signoff's default 30-minute limit ended them, so six rows had no figure at sf. A run of its own took 32 minutes at sf. The whole-macro benches now have 60 minutes.
+
+## StrongARM hysteresis from its own SR latch
+The restored StrongARM needed RBL 25 mV above VREF to flip a stored 0 to 1, and 25 mV below to flip a 1 to 0, with ideal sources. Each of outa and outb drove the top device of a NAND stack, whose source sat at ground or floated depending on the stored Q, so the two outputs carried different gate loads. The devices gated by outa and outb now sit at the foot of each stack, which leaves under 5 mV.
+
+## Latch offset of 59 mV sigma from the kit's mismatch
+With the 1.0/0.15 input pair and 0.84/0.15 latch devices, latch_offset gave an offset sigma of 59 mV over 30 samples at tt, against the 12 mV that the sense budget assumes. The input pair dominates: 4/0.15 gave 20 mV, but its gate charge kicked a floating 20 fF RBL by about 190 mV before the decision. Channels driven by SAE that give that charge back brought the kick to 15 to 21 mV and a 6/0.15 pair to 11 mV sigma, but they acted with the SAE edge while the tail fell later, lifted the RBL by up to 190 mV at the start of the integration and turned reads of 0 at 60 mV under VREF into 1. The latch keeps the 1.0/0.15 pair with 1.5/0.3 latch devices (40 mV sigma, 230 ps decision at tt), and latch_offset_sigma stays open.
+
+## Gear steps across the latch's decision
+code_sweep at sf read a 1 as 0 on the replica at code 5 while codes 4, 6 and 7 passed, with the replica RBL 244 mV above VREF. One time step of about 150 ps covered the whole integration phase, and Newton settled on the wrong regenerative state. A maximum step of 50 ps, reltol=1e-4, trtol=3 and trtol=5 each read it correctly; the configuration now sets trtol=3, which cost 27 % more CPU in that run. A code_sweep run at ss had shown the same kind of miss at code 5 once and passed when repeated; with trtol=3 no such miss has been seen in the runs since.
+
+## Decks ran on two OpenMP threads
+ngspice here is built with OpenMP and runs device evaluation on two threads by default. `set num_threads=1` in a deck's .control takes effect only when that block starts the analysis, so decks with netlist measures ran on two threads (user time twice the wall time). The configuration now passes `set num_threads=1` as an init line.
+
+## Calibrated code moved with the drawn column
+The drawn column's RBL carries 30.8 fF of wire against the 12 fF estimate, so the data RBL grew to about 37 fF and the replica was rebalanced to 1.8 times that. The drawn column also puts 13.1 fF of SAE wire in every column, so the macro's SAE load is about 330 fF, and the first whole-macro checker on the drawn column calibrated to code 1 at tt: SAE came 1,253 ps after the clock edge against 987 ps in a code_sweep that had only the 15 other latches on SAE. code_sweep and the column bench now carry the other columns' extracted wire on SAE, PREB and the wordlines, and reproduce the macro. With that load, a kit delay buffer tried in the delay start path moved the wrong way, and the SAE driver went from 3.36/1.68 to 5.04/2.52 (6.72/3.36 overshot to a first pass of 3 at tt and 4 at ss).
+
+## Storage node disturbed by the write wordline in the first layout
+With the first track order of the drawn cell, the write wordline ran beside a storage node track (1.74 fF), and the column bench on the extracted column flipped cell 1 at the first access. The template's track order was changed, which cut that coupling to 0.22 fF, and the read of 1 passes.
+
+## Cell states not set in whole-macro decks on the extracted column
+`.ic v(xdut.xcol0.xcell0.q)` names a net inside the drawn column two levels down, and signoff maps schematic names onto the flat extraction only one level down, so ngspice ignored all 256 initial states of the standby deck. The decks that instantiate the macro now name the extracted nets (xcell0_q).
