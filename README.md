@@ -1,8 +1,8 @@
 # Canter
 
-Canter is a 256-bit (16 words of 16 bits) synchronous SRAM hard macro for SKY130 built on 8T cells. It times its own reads: at every wake-up a SystemVerilog controller reads a replica column of hard-wired cells at each code of a 3-bit current-starved delay line, keeps the shortest code that reads the replica correctly and adds one code of guard. The delay line fires the sense enable (SAE) of 17 double-tail sense latches, which compare each single-ended read bitline (RBL) with a gated res_high_po divider at 0.85 VDD. The macro runs from 1.6 to 1.95 V and -40 to 125 C with a 50 MHz clock, and sleeps while RST_N is low.
+Canter is a 256-bit (16 words of 16 bits) synchronous SRAM hard macro for SKY130 built on 8T cells. It times its own reads: at every wake-up a SystemVerilog controller reads a replica column of hard-wired cells at each code of a 3-bit current-starved delay line, keeps the shortest code that reads the replica correctly and adds one code of guard. The delay line fires the sense enable (SAE) of 17 StrongARM sense latches, which compare each single-ended read bitline (RBL) with a gated res_high_po divider at 0.85 VDD. The macro runs from 1.6 to 1.95 V and -40 to 125 C with a 50 MHz clock, and sleeps while RST_N is low.
 
-Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column is to be drawn later by a klayout.db layout template; until then every figure comes from the schematic.
+Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column (16 cells, precharge, write driver and latch) is drawn by a klayout.db layout template, checked by KLayout, Magic and netgen, and every whole-macro bench simulates its extraction in all 16 data columns. The rest of the macro is schematic.
 
 ```
  A[3:0] D[15:0] EN WE      CLK      RST_N
@@ -28,25 +28,29 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from one `signoff run signoff/canter.toml` of this tree (`make test`, 2026-12-25), with every block as schematic transistors and no layout extracted yet. In that run the two sf runs hit signoff's 30-minute limit, so the sf column comes from the `.ci/run` that followed on a clean clone (whole-macro benches allowed 60 minutes), which gave the same figures as that run at every other corner.
+The figures below come from `signoff sim` runs of this tree on 2026-12-25, one bench at a time, with the drawn column's extraction in every column of the macro (marked "extracted") or the schematic. The `.ci/run` on a clean clone runs every row at every corner; its report is build/signoff/canter/report.json.
 
-| row | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, worst bit (ns) | 8 (stretch 5) | 1.40 | 2.34 | 1.30 | 2.01 | 1.96 |
-| calibration (cycles) | 40 | 14 | 14 | 18 | 14 | 18 |
-| calibrated code | 2 to 4 at tt (own row) | 1 | 1 | 3 | 1 | 3 |
-| read current at 50 MHz (mA) | 1 | 0.144 | | | | |
-| hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | |
-| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.68 (1.95 V, 125 C) | | |
-| standby current, periphery alone (uA) | own row | | | 1.58 (1.95 V, 125 C) | | |
-| first passing code in code_sweep | 1 to 6 (own row) | 2 | 3 | 2 | 3 | 2 |
-| smallest delay step (ps) | positive (own row) | 79.8 | 82.4 | 71.4 | 64.9 | 110.6 |
-| retention after a sleep (bits) | 0 (own row, tt) | 0 | 0 (own run) | | | |
+| row | limit | tt | ss | ff | sf | fs | view |
+|---|---|---|---|---|---|---|---|
+| checkerboard errors (bits) | 0 | 0 | 0 | | | | extracted |
+| read access, worst bit (ns) | 8 (stretch 5) | 2.17 | 3.57 | | | | extracted |
+| calibration (cycles) | 40 | 18 | 18 | | | | extracted |
+| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | | | | extracted |
+| code_sweep first pass plus one | own row, 2 to 7 | 3 | 3 | 5 | 3 | 4 | extracted |
+| Q held after reads (bits) | 0 (own row) | 0 | 0 | | | | extracted |
+| read current at 50 MHz (mA) | 1 | 0.215 | | | | | extracted |
+| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.69 (1.95 V, 125 C) | | | extracted |
+| standby current, periphery alone (uA) | own row | | | 1.57 (1.95 V, 125 C) | | | schematic |
+| read of 1 margin at SAE (mV) | 161 (own row) | 303 | 276 | 319 | 273 | 270 | extracted |
+| column bench errors | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
+| replica to data RBL capacitance | 1.55 (own row) | 1.79 | 1.91 | 1.68 | 1.81 | 1.77 | extracted data RBL |
+| latch offset sigma, 30 samples (mV) | 12 (own row) | 40 | | | | | schematic |
+| first against back-to-back SAE (ps) | 12 (own row) | 2.5 | 2.7 | 1.0 | 2.8 | 1.3 | schematic |
+| dummy flop reset lead (ps) | above 0 (own row) | 56 | 100 | 46 | 82 | 74 | schematic |
+| smallest delay step (ps) | above 0 (own row) | 80 | 95 | 71 | 68 | 111 | schematic |
+| RBL to neighbour RBLs, three columns (%) | 5 (own row) | 0.04 | 0.04 | 0.04 | 0.04 | 0.04 | extracted |
 
-At tt and ss the whole macro calibrates to code 1, so code 0 already reads the replica there, while the one-column code_sweep bench fails codes 0 and 1 at every corner. code_sweep carries two latches on SAE and two columns on each RWL, where the macro carries 17 of each. A copy of code_sweep run by hand at tt with 15 more latches on SAE first passes at code 0, with only the macro's RWL load added at code 3, and with both at code 1, so the SAE tree of 17 latches makes SAE late in the macro. The row calibrated_code is open for it, and the data still reads without error at code 1.
-
+The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The latch offset of 40 mV misses the 12 mV that the sense budget assumed, so the read-of-1 row holds the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts. The drift cross-check is in doc/drift.md, and the column mismatch run (outside CI, `make column-mc`) in doc/column_mc.md.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 
@@ -56,14 +60,14 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Set-up and use
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT, and `signoff`. On a fresh machine of this kind two commands do everything:
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the controller, Verilator 5 and g++ for the whole-macro decks' vector driver, KLayout (and its Python module), Magic and Netgen for the drawn column, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT, and `signoff`. On a fresh machine of this kind two commands do everything:
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller and runs the main job, the checkerboard run at tt, printing its figures |
-| `bash .ci/run` | installs what the tests import, then runs `make test`: the unit tests and `signoff run signoff/canter.toml` |
+| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
 
-`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py.
+`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc` and `make retention-corners`.
 
 ## Ports
 
@@ -79,24 +83,34 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 wi
 | CODE[2:0] | out | the delay code in use |
 | VDD, VSS | supply | one supply for cells and periphery |
 
-RST_N must stay high for one full cycle after the edge that samples the last write before a sleep. RST_N low clears the write enable flop at once, and the write wordline is due about 1 ns after the edge, so an earlier fall cancels or cuts short that write.
+RST_N must stay high for one full cycle after the edge that samples the last write before a sleep. RST_N low clears the write enable latch at once (through AWAKE), and the write wordline is due about 1 ns after the edge, so an earlier fall cancels or cuts short that write.
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2 and carries 1.8 times a data RBL's load through a MIM capacitor (a `signoff sim` of rbl_load during design printed 1.80 at tt, 1.68 at ff and 1.93 at ss, with a latch whose input device is the one used now). Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Its RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the whole extracted data RBL (about 37 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
-The timing block starts WLEN from a dummy kit flop whose reset follows the clock, so WLEN tracks a real clock-to-Q. The delay line starts from its own gate on that flop's output, beside the decode copy and the decoder, and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. The sense latch is a double-tail latch, because the StrongARM misread reads of 1 with its inputs near VDD (doc/failures.md).
+The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state.
+
+The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its driver carries 17 latches, the drawn columns' SAE wire (13.1 fF each) and the tree, about 330 fF.
+
+The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies.
+
+![drawn column](doc/canter_column.png)
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py and canter_row_decoder.sp by scripts/row_decoder.py, the rest is hand-written |
+| layout/ | the klayout.db template of the read column and the script that renders its PNG |
 | rtl/ | canter_ctrl.sv, the calibration controller |
-| benches/ | ngspice decks; checker, checker_inv, standby, standby_periphery, code_sweep and retention come from scripts/netlist.py, the rest is hand-written |
-| scripts/ | netlist.py and row_decoder.py, and butterfly.py which takes the hold margin from the hnm curves |
-| signoff/ | canter.toml, the locked limits' copy and the pending list |
-| tests/ | unit tests of the measurement code, test inputs in tests/cases, the planted fault in tests/faults |
-| doc/ | design_review.rst and failures.md |
+| benches/ | ngspice decks and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery and code_sweep come from scripts/netlist.py, the rest is hand-written |
+| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, and drift.py for the drift cross-check |
+| signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), the locked limits' copy and the pending list |
+| mc/ | column_mc.toml, the column mismatch run that is too long for CI |
+| tests/ | unit tests of the measurement code, test inputs in tests/cases (the checkerboard, inverse and retention vectors), planted faults in tests/faults |
+| doc/ | design_review.rst, failures.md, drift.md, column_mc.md and the layout's PNG |
 
 ## CPU time
 
-A whole-macro run holds about 3,800 kit devices and 1.27 us of transient. In the `signoff run` above (seven runs side by side on 8 cores, one thread each), the checker took 26 minutes at tt and 29 minutes at ss, against the budget of 9 minutes at the slowest corner. At sf it took 32 minutes in a run of its own beside that one. The spec check of that run took 56 minutes of wall time. The `.ci/run` on a clean clone, six runs side by side, took 54 minutes (3,224 s) in all, against the 30-minute aim, and 29 minutes for the checker at sf. Both budgets are missed: each iteration evaluates every device of the array (about 30 ms for the macro), and the kit's models are expanded for each instance (about 2.7 GB a run, which is why `make test` runs six at a time). The levers still open are fewer time points per cycle and starting the user accesses as soon as READY rises instead of after the worst-case 28 cycles.
+A whole-macro run holds about 3,800 kit devices plus the drawn columns' parasitic capacitors, and 1.15 us of transient: calibration, 16 writes, 16 back-to-back reads and a read, idle and write sequence that checks Q is held, with the user accesses starting at the first edge after READY. Every run uses KLU, Gear and trtol=3, and one thread. In this session's design runs a checker took about 24 minutes of CPU at tt alone (16 minutes on the schematic column before trtol=3) and about 27 minutes at tt and at ss side by side with other runs; the vector-driven deck took as long as the PWL deck that it replaced, because the time goes on the accesses (12,000 to 14,000 time points a run), not on idle cycles. The ten checkerboard and inverse runs alone are therefore over the 200 minutes that CI's summed CPU must stay within, and cpu_budget stays open in signoff/pending. The figures of the last `.ci/run` (wall time and summed CPU) are given below.
+
+CI_FIGURES
