@@ -28,7 +28,7 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit c955178 (2026-12-25, 16:24 to 17:20 UTC), whose `signoff run signoff/canter.toml` ended SIGNOFF OPEN with every row met at every corner but the six rows not built yet and latch_offset_sigma. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. The standby, latch offset and column mismatch figures come from the runs named beside them.
+The figures below come from the `.ci/run` on a clean clone of commit c955178 (2026-12-25, 16:24 to 17:20 UTC), whose `signoff run signoff/canter.toml` ended SIGNOFF OPEN with every row met at every corner but the six rows not built yet and latch_offset_sigma. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. The column mismatch run is recorded in doc/column_mc.md.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
