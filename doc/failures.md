@@ -64,3 +64,6 @@ With the first track order of the drawn cell, the write wordline ran beside a st
 
 ## Cell states not set in whole-macro decks on the extracted column
 `.ic v(xdut.xcol0.xcell0.q)` names a net inside the drawn column two levels down, and signoff maps schematic names onto the flat extraction only one level down, so ngspice ignored all 256 initial states of the standby deck. The decks that instantiate the macro now name the extracted nets (xcell0_q).
+
+## Column row of the analog configuration failed in CI
+The first clean-clone CI with the drawn column ran the column bench in signoff/canter_column.toml with the schematic timing block, delay line, decoder, reference and replica column around the extracted column. signoff holds a drawn block's row to a bench in which every project block is drawn, so the row failed although every read was correct. The analog configuration now has its own bench (column_alone) that drives the drawn column from bench sources, and the column bench with the schematic periphery stays in signoff/canter.toml.
