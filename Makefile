@@ -57,7 +57,7 @@ check-netlists:
 	@for file in $(GENERATED); do cmp $$file build/netlists/$$file || { echo "$$file differs from its generator: run make netlists"; exit 1; }; done
 
 # main job: the checker at one corner
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) checker --corner $(CORNER)
 
 unit:
@@ -74,12 +74,12 @@ clean:
 	rm -rf build
 
 # whole-macro runs kept out of CI for time: the retention run at the corners CI does not cover
-retention-corners: rtl
+retention-corners: rtl layout
 	$(SIGNOFF) sim $(CONFIG) retention --corner ss,ff,sf,fs --out build/retention_corners
 
 # DR13 outside CI for time: each corner's code from every supply and temperature extreme, read at the
 # other three (20 column sweeps, about 45 minutes two at a time); writes doc/drift.md
-drift:
+drift: rtl layout
 	$(PYTHON) scripts/drift.py --jobs 2
 
 # drawn read column: the template writes the column and the three-column DR9 layout

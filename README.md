@@ -67,7 +67,7 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the cont
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the controller and runs the main job, the checkerboard run at tt, printing its figures |
+| `make sim` | builds the controller, the vector driver and the layout, and runs the main job, the checkerboard run at tt, printing its figures |
 | `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
 
 `make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc` and `make retention-corners`.
