@@ -15,9 +15,9 @@ DRIVER_OBJ ?= build/rtl/canter_driver_obj
 DRIVER_CASES ?= $(CURDIR)/tests/cases
 
 GENERATED := spice/canter_row_decoder.sp spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
-	benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp
+	benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp benches/other_columns.sp
 
-.PHONY: all rtl netlists check-netlists sim unit test lock clean retention-corners layout layout-png drift column-mc
+.PHONY: all rtl netlists check-netlists check-wire sim unit test lock clean retention-corners layout layout-png drift column-mc crossings
 
 all: rtl
 
@@ -56,6 +56,11 @@ check-netlists:
 	$(PYTHON) scripts/row_decoder.py --root build/netlists
 	@for file in $(GENERATED); do cmp $$file build/netlists/$$file || { echo "$$file differs from its generator: run make netlists"; exit 1; }; done
 
+# the drawn column's wire figures in scripts/netlist.py against a fresh extraction of the column
+check-wire: layout
+	$(SIGNOFF) extract $(CONFIG) canter_column --out build/extract_column
+	$(PYTHON) scripts/wire_loads.py build/extracted/canter_column.spice
+
 # main job: the checker at one corner
 sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) checker --corner $(CORNER)
@@ -63,7 +68,7 @@ sim: rtl layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl layout check-netlists unit
+test: rtl layout check-netlists check-wire unit
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	$(SIGNOFF) run -j $(JOBS) signoff/canter_column.toml
 
@@ -97,3 +102,15 @@ layout-png: build/gds/canter_column.gds
 # DR3 outside CI for time: 30 mismatch samples of the column deck at tt, ss and fs (about 225 CPU minutes)
 column-mc: rtl layout
 	$(SIGNOFF) sim mc/column_mc.toml column_mc -j $(JOBS) --out build/column_mc
+
+# Each block's shortest bench once at the crossings of the specification's ranges (runs/crossings.toml),
+# outside CI; every bench's output goes to build/crossings, failures too, and doc/crossings.md records them
+CROSS_BENCHES := hnm cell_write decoder rbl_load latch reference delay timing recovery ctrl_cosim code_sweep column
+CROSS_CORNERS := ss_cold_high,ff_hot_low,sf_hot,fs_cold,ss_passives_low,ff_passives_high
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+		$(SIGNOFF) sim runs/crossings.toml $$bench --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings/$$bench \
+			> build/crossings/$$bench.txt 2>&1; echo "$$bench: exit $$?"; \
+	done
