@@ -106,7 +106,7 @@ column-mc: rtl layout
 # Each block's shortest bench once at the crossings of the specification's ranges (runs/crossings.toml),
 # outside CI; every bench's output goes to build/crossings, failures too, and doc/crossings.md records them
 CROSS_BENCHES := hnm cell_write decoder rbl_load latch reference delay timing recovery ctrl_cosim code_sweep column
-CROSS_CORNERS := ss_cold_high,ff_hot_low,sf_hot,fs_cold,ss_passives_low,ff_passives_high
+CROSS_CORNERS := ss_cold_high,ff_hot_low,ff_cold_low,sf_hot,fs_cold,ss_passives_low,ff_passives_high
 
 crossings: rtl layout
 	@mkdir -p build/crossings

@@ -24,8 +24,8 @@
 .ic v(xdut.xcol15.xcell0_q)={odd} v(xdut.xcol15.xcell1_q)={even} v(xdut.xcol15.xcell2_q)={odd} v(xdut.xcol15.xcell3_q)={even} v(xdut.xcol15.xcell4_q)={odd} v(xdut.xcol15.xcell5_q)={even} v(xdut.xcol15.xcell6_q)={odd} v(xdut.xcol15.xcell7_q)={even} v(xdut.xcol15.xcell8_q)={odd} v(xdut.xcol15.xcell9_q)={even} v(xdut.xcol15.xcell10_q)={odd} v(xdut.xcol15.xcell11_q)={even} v(xdut.xcol15.xcell12_q)={odd} v(xdut.xcol15.xcell13_q)={even} v(xdut.xcol15.xcell14_q)={odd} v(xdut.xcol15.xcell15_q)={even}
 
 * The run stops once the driver is done. The end time only bounds a macro that never calibrates:
-* 40 cycles of calibration, the 38 accesses and some margin.
-.tran 0.5n 1800n
+* 40 cycles of calibration, the 38 accesses and some margin. Steps up to 2 ns in quiet phases.
+.tran 0.5n 1800n 0 2n
 .csparam vdd_level = {vdd}
 
 .control

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it.
+The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - Calibration reads one random replica cell through one random latch. A strong replica cell and an early replica latch against a weak data cell and a late data latch leave a 1.4 load ratio about 9 % short.
      - read margin under mismatch
      - Both replica terms are in the sense budget, and the replica RBL carries 1.8 times a data RBL's load (1.55 needed).
-     - rbl_load prints the ratio (row rbl_ratio). column_mc (mismatch on every cell and latch of a data and the replica column, the controller's trim rule, 30 samples at tt, ss and fs) is built; at about 225 CPU minutes it runs outside CI by `make column-mc` (doc/column_mc.md).
+     - rbl_load prints the ratio (row rbl_ratio). column_mc (mismatch on every cell and latch of a data and the replica column, the controller's trim rule, 30 samples at tt, ss and fs) ran outside CI by `make column-mc`: 90 samples, no error, read-of-1 margin at least 265 mV (doc/column_mc.md). At about 225 CPU minutes it cannot run in CI (pending column_mc).
    * - DR4
      - Only the data column is drawn. An extracted data RBL 25 % above the estimate takes the load ratio from 1.4 to 1.12.
      - read margin on the extracted column
@@ -76,7 +76,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - A chip calibrated hot at 1.95 V that drifts to cold at 1.6 V while awake can need several codes more than its guard, so stored zeros read as ones. Every bench calibrates and reads at one supply and temperature.
      - read errors after drift
      - For each process corner, the code calibrated at each supply and temperature extreme must read without error at the others, and the delay line's tracking or the guard must be sized to meet it.
-     - `make drift` outside CI, recorded in doc/drift.md (60 cross reads, all without error, on the tree before the final delay line; to be rerun)
+     - `make drift` outside CI, recorded in doc/drift.md (60 cross reads on this tree, all without error; at ff, 1.6 V, -40 C calibration keeps code 7, see DR28)
    * - DR14
      - The sense latch was a double-tail latch where the specification names a StrongARM, chosen after reads of 1 flipped under the trapezoidal rule.
      - the specification's block is not built
@@ -116,7 +116,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - Whole-macro runs took 26 to 32 minutes of CPU and the patterns lived in generated PWL.
      - CI time, test inputs
      - KLU, patterns as vector files in tests/cases replayed by a driver from READY on, short hand-written decks with measures in .control loops.
-     - CPU times in the README; CI's summed CPU is still over 200 minutes (pending cpu_budget)
+     - CPU times in the README; see DR25 for the trtol that XSPICE decks really ran at
    * - DR22
      - With the default trtol, one Gear step covered the StrongARM's whole integration and settled on the wrong state (a read of 1 with RBL 244 mV above VREF read 0).
      - wrong decisions in simulation
@@ -132,3 +132,28 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - read margin under mismatch
      - Longer latch devices (40 mV); kick cancellation by SAE-driven channels was tried and lifted the RBL ahead of the decision, flipping reads of 0.
      - latch_offset (row latch_offset_sigma, pending); read1_margin uses the measured sigma
+   * - DR25
+     - ngspice lowers trtol to 1 in any deck with an XSPICE device, so every whole-macro deck ran at trtol=1 while the configuration said 3: 3.9 Newton iterations a time point, a quarter of the points rejected, 22 minutes of CPU a checker at tt.
+     - CI time
+     - `set xtrtol=3` in the configuration's init gives those decks the block benches' trtol; the inverse run leaves the held-Q cycles to the checker run, and the checker decks allow 2 ns steps in quiet phases.
+     - CPU times and CI's summed CPU in the README (pending cpu_budget until that figure is within 200 minutes)
+   * - DR26
+     - bypass=1 saved 19 % of a checker run, but the rbl_load bench discharges each RBL by about 0.5 mV a step, under bypass's tolerance, and rbl_ratio at ff fell from 1.68 to 1.56.
+     - wrong figures in simulation
+     - bypass stays off.
+     - row rbl_ratio (1.68 at ff without bypass)
+   * - DR27
+     - The drawn column's wire on SAE, PREB, RWL and RBL was typed into scripts/netlist.py, and the column bench typed out the other columns' loads by hand, so a layout change would not reach the decks.
+     - stale loads
+     - One generator writes the other columns' loads (benches/other_columns.sp) for code_sweep and column; `make check-wire` extracts the column and fails when scripts/netlist.py's figures differ from it by more than 0.05 fF.
+     - make test (check-wire), unit tests of scripts/wire_loads.py
+   * - DR28
+     - At ff, 1.6 V and -40 C the replica first passes at code 7 in code_sweep (code 6 in the column bench), so calibration keeps code 7 with no guard and raises CAL_FAIL. The RWL rises in 351 ps there, the slowest of all corners and crossings.
+     - breaks calibration at a crossing
+     - Not mended yet: the wordline drivers or the delay line's range.
+     - `make crossings` (doc/crossings.md), pending crossing_ff_cold_calibration
+   * - DR29
+     - At ff, 1.6 V and -40 C the first read after an idle cycle fires SAE 13.9 ps after a back-to-back read, over the 12 ps of row sae_first_read, though under a quarter of the 76 ps step there.
+     - calibration read differs from user reads
+     - Not mended yet.
+     - `make crossings` (doc/crossings.md), pending crossing_ff_cold_sae_first

@@ -68,9 +68,9 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the cont
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller, the vector driver and the layout, and runs the main job, the checkerboard run at tt, printing its figures |
-| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
+| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
 
-`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc` and `make retention-corners`.
+`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners` and `make crossings`.
 
 ## Ports
 
@@ -92,7 +92,7 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Its RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the whole extracted data RBL (about 37 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
-The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state.
+The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
 The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its driver carries 17 latches, the drawn columns' SAE wire (13.1 fF each) and the tree, about 330 fF.
 
@@ -105,12 +105,13 @@ The drawn column comes from layout/canter_template.py. An alias table maps gener
 | spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py and canter_row_decoder.sp by scripts/row_decoder.py, the rest is hand-written |
 | layout/ | the klayout.db template of the read column and the script that renders its PNG |
 | rtl/ | canter_ctrl.sv, the calibration controller |
-| benches/ | ngspice decks and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery and code_sweep come from scripts/netlist.py, the rest is hand-written |
-| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, and drift.py for the drift cross-check |
+| benches/ | ngspice decks and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
+| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, and drift.py for the drift cross-check |
 | signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), the locked limits' copy and the pending list |
 | mc/ | column_mc.toml, the column mismatch run that is too long for CI |
+| runs/ | crossings.toml, the block benches at the crossings of the specification's ranges, outside CI |
 | tests/ | unit tests of the measurement code, test inputs in tests/cases (the checkerboard, inverse and retention vectors), planted faults in tests/faults |
-| doc/ | design_review.rst, failures.md, drift.md, column_mc.md and the layout's PNG |
+| doc/ | design_review.rst, failures.md, drift.md, column_mc.md, crossings.md and the layout's PNG |
 
 ## CPU time
 

@@ -4,10 +4,14 @@ One data column (the drawn column's extraction) and the replica column (schemati
 
 ## What has run
 
-`signoff sim mc/column_mc.toml column_mc --corner tt -j 4` ran the 30 samples at tt on 2026-12-25 (16:00 to 16:20 UTC), on the tree of the commit that adds this file. ss and fs have not been run yet.
+`make column-mc` (`signoff sim mc/column_mc.toml column_mc -j 3`) ran the 30 samples at each of tt, ss and fs on 2026-12-25 between 20:42 and 22:00 UTC, on the tree of commit 0b2f41d (the other 15 columns' loads from benches/other_columns.sp, trtol=3). Every sample ran to the end and none raised CAL_FAIL.
 
 | corner | samples | errors | calibrated code | worst read-of-1 margin (mV) | worst read-of-0 margin (mV) |
 |---|---|---|---|---|---|
-| tt | 30 | 0 | 3 (19 samples), 4 (11) | 298 | 101 |
+| tt | 30 | 0 | 3 (18 samples), 4 (12) | 297 | 86 |
+| ss | 30 | 0 | 3 (11), 4 (17), 5 (2) | 270 | -98 |
+| fs | 30 | 0 | 3 (2), 4 (21), 5 (7) | 265 | -49 |
 
-The margins are the smallest distance of RBL from VREF, on the right side, from SAE at half the supply until the latch has decided. The worst of the two over the 30 samples is 101 mV, under the 161 mV (4 times the latch's 40 mV offset sigma) that the read-of-1 row asks for, which is why the printed row column_mc_margin is missed at tt. With an offset sigma of 40 mV, 101 mV is 2.5 sigma of one latch, so reads of 0 at the weakest samples rest on the replica tracking the data column more than on margin.
+The margins are the smallest distance of RBL from VREF, on the right side, from SAE at half the supply until the latch has decided. Every read of 1 keeps at least 265 mV, above the 161 mV (4 times the latch's 40 mV offset sigma) that the read-of-1 rows ask for. A read of 0 is still falling fast at SAE, and the latch's own kickback pulls its RBL further down, so the read-of-0 margin is taken at SAE and is negative in reads that still decide correctly (ss sample 1 at code 3, -98 mV). The printed row column_mc_margin (the smaller of the two, at least 161 mV) is therefore missed in 28 of the 90 samples, at all three corners; it is a stretch row and gates nothing. The samples whose read-of-0 margin is negative are those that calibrated to code 3, one code shorter than most, so at the weakest samples the read of 0 rests on the replica tracking the data column more than on margin at SAE.
+
+At about 2.5 minutes of CPU a sample under load the whole run is about 225 CPU minutes, so it stays a make target outside CI.
