@@ -46,7 +46,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - About 4,000 devices per whole-macro run at about 16 minutes each put CI at 45 minutes or more.
      - CI time
      - A whole-macro run is budgeted at 9 minutes at its slowest corner and CI at 30 minutes. Planted faults aim at short benches.
-     - CPU time of the checker and the wall time and summed CPU of CI, recorded in the README (24 to 29 minutes a checker, 325 minutes summed in the last clean-clone CI, so the budget is still missed and listed as cpu_budget)
+     - CPU time of the checker and the wall time and summed CPU of CI, recorded in the README (14 to 18 minutes a checker after DR25, 186 and 201 minutes summed in two clean-clone CI runs of one commit, so the budget is met only narrowly and cpu_budget stays listed)
    * - DR8
      - The latch input devices kick 1.5 to 2.6 fC into a 20 fF data RBL, 75 to 130 mV, which takes most of a read of 1's margin at ff.
      - reads of 1 at ff

@@ -28,32 +28,35 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit c955178 (2026-12-25, 16:24 to 17:20 UTC), whose `signoff run signoff/canter.toml` ended SIGNOFF OPEN with every row met at every corner but the six rows not built yet and latch_offset_sigma. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. The column mismatch run is recorded in doc/column_mc.md.
+The figures below come from the `.ci/run` on a clean clone of commit eaaf2b9 (2026-12-25, 22:54 to 23:27 UTC). Its `signoff run signoff/canter.toml` ended SIGNOFF OPEN with every row met at every corner but the six rows not built yet and latch_offset_sigma, and `signoff run signoff/canter_column.toml` ended SIGNOFF PASS. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. The retention run at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d (recalibration in 18 to 22 cycles), the circuits of which eaaf2b9 leaves unchanged.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
-| checkerboard and inverse errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| read access, worst bit (ns) | 8 (stretch 5) | 2.17 | 3.57 | 1.93 | 2.99 | 3.08 | extracted |
-| calibration (cycles) | 40 | 18 | 18 | 22 | 16 | 20 | extracted |
-| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 5 | 2 | 4 | extracted |
-| code_sweep first pass | 1 to 6 (own row) | 2 | 2 | 4 | 2 | 3 | extracted |
+| checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
+| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | extracted |
+| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | extracted |
+| calibration (cycles) | 40 | 18 | 18 | 22 | 18 | 20 | extracted |
+| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 5 | 3 | 4 | extracted |
+| code_sweep first pass | 1 to 6 (own row) | 2 | 3 | 4 | 1 | 3 | extracted |
 | Q held after reads (bits) | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| read current at 50 MHz (mA) | 1 | 0.215 | 0.187 | 0.246 | 0.185 | 0.196 | extracted |
-| retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | | extracted |
-| hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | | schematic |
-| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.79 (1.95 V, 125 C) | | | extracted |
-| standby current, periphery alone (uA) | own row | | | 1.69 (1.95 V, 125 C) | | | schematic |
-| read of 1 margin at SAE, column bench (mV) | 161 (own row) | | 276 | 319 | | 270 | extracted |
+| read current at 50 MHz (mA) | 1 | 0.215 | 0.187 | 0.247 | 0.185 | 0.196 | extracted |
+| retention after a sleep (bits) | 0 (own row, tt) | 0 | 0 | 0 | 0 | 0 | extracted |
+| read of 1 margin at SAE, column bench (mV) | 161 (own row, ss ff fs) | 303 | 276 | 319 | 273 | 270 | extracted |
+| column bench code |  | 3 | 4 | 5 | 3 | 4 | extracted |
 | column bench errors | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
 | replica to data RBL capacitance | 1.55 (own row) | 1.79 | 1.91 | 1.68 | 1.81 | 1.77 | extracted data RBL |
 | first against back-to-back SAE (ps) | 12 (own row) | 2.5 | 2.7 | 1.0 | 2.8 | 1.3 | schematic |
 | dummy flop reset lead (ps) | above 0 (own row) | 58 | 100 | 47 | 83 | 72 | schematic |
 | smallest delay step (ps) | above 0 (own row) | 80 | 95 | 71 | 68 | 111 | schematic |
+| hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | | schematic |
+| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.79 (1.95 V, 125 C) | | | extracted |
+| standby current, periphery alone (uA) | own row | | | 1.69 (1.95 V, 125 C) | | | schematic |
 | latch offset sigma, 30 samples (mV) | 12 (own row) | 39 (missed) | | | | | schematic |
 
-The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ss and fs, and differs by one at ff (5 against 4+1) and sf (2 against 2+1). The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
+The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ff and fs, and not at ss (3 against 3+1) or sf (3 against 1+1): code_sweep reads all eight codes in one transient, and at sf its replica read of 0 at code 1 decided correctly with the RBL still 132 mV above VREF at SAE. The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
 
-The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, with 247 to 300 mV of read-of-1 margin, and passes KLayout and Magic DRC, netgen LVS and extraction (a `signoff run` of that configuration on commit 6a6332e, SIGNOFF PASS). The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. The drift cross-check is in doc/drift.md, and the column mismatch run (outside CI, `make column-mc`) in doc/column_mc.md.
+The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, and passes KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make drift` read every code calibrated at a supply and temperature extreme at the other three with no error (doc/drift.md), `make column-mc` read 90 mismatch samples at tt, ss and fs with no error (doc/column_mc.md), and `make crossings` ran every block bench at seven crossings of the specification's ranges (doc/crossings.md). At ff, 1.6 V and -40 C the crossings found calibration out of codes (replica first pass 7, so CAL_FAIL) and the first read's SAE 13.9 ps late; both stand in signoff/pending.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 
@@ -115,6 +118,6 @@ The drawn column comes from layout/canter_template.py. An alias table maps gener
 
 ## CPU time
 
-A whole-macro run holds about 3,800 kit devices plus the drawn columns' parasitic capacitors, and 1.15 us of transient: calibration, 16 writes, 16 back-to-back reads and a read, idle and write sequence that checks Q is held, with the user accesses starting at the first edge after READY. Every run uses KLU, Gear and trtol=3, and one thread. In this session's design runs a checker took about 24 minutes of CPU at tt alone (16 minutes on the schematic column before trtol=3) and about 27 minutes at tt and at ss side by side with other runs; the vector-driven deck took as long as the PWL deck that it replaced, because the time goes on the accesses (12,000 to 14,000 time points a run), not on idle cycles. The ten checkerboard and inverse runs alone are therefore over the 200 minutes that CI's summed CPU must stay within, and cpu_budget stays open in signoff/pending. The figures of the last `.ci/run` (wall time and summed CPU) are given below.
+A whole-macro run holds about 3,800 kit devices plus the drawn columns' parasitic capacitors, and about 1.1 us of transient: calibration, 16 writes, 16 back-to-back reads and, in the checkerboard run, a read, idle and write sequence that checks Q is held. Every run uses KLU, Gear and trtol=3, and one thread. ngspice lowers trtol to 1 in any deck with XSPICE devices, which every whole-macro deck has, so the configuration sets xtrtol=3 for those; before that a checker took about 22 minutes of CPU at tt alone.
 
-The `.ci/run` on a clean clone of commit c955178, with seven runs side by side on 8 cores, took 55 minutes of wall time (3,311 s) and 325 minutes of summed CPU (user and system time of all its processes), against the 30-minute aim and the 200-minute budget. Its `signoff run signoff/canter.toml` took 52 minutes; the checker runs took 24 to 29 minutes each. That run failed on the analog configuration's column row, whose bench then used the schematic periphery, which signoff does not accept in a drawn block's row; commit 6a6332e drives the drawn column from bench sources instead.
+The `.ci/run` on a clean clone of eaaf2b9 took 32.5 minutes of wall time (1,947 s for `make test`) and 201 minutes of summed CPU (user and system time of all its processes), with seven runs side by side on 8 cores. Its longest runs were the checkerboard runs at 14.0 to 18.4 minutes of CPU each (sf the longest) and the inverse runs at 13.3 to 17.4 minutes; the ten together took 152 minutes, the column benches 12, the retention run 10 and code_sweep 9. An earlier clean-clone run of the same commit (22:22 to 22:53 UTC, with no lock beside the clone at its start) took 30.8 minutes of wall time and 186 minutes of summed CPU. The summed CPU therefore sits at the 200-minute budget, 186 minutes in one run and 201 in the other, and cpu_budget stays in signoff/pending until a run keeps clear of it.
