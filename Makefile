@@ -114,3 +114,63 @@ crossings: rtl layout
 		$(SIGNOFF) sim runs/crossings.toml $$bench --corner $(CROSS_CORNERS) -j $(JOBS) --out build/crossings/$$bench \
 			> build/crossings/$$bench.txt 2>&1; echo "$$bench: exit $$?"; \
 	done
+
+# Datasheet curves and table, outside CI; matplotlib is needed here only
+STANDBY_TEMPS := -40,0,27,85,125
+STANDBY_OUT := build/standby_temp
+# taken when make starts, so an edit during the runs does not change what the CSV names
+STANDBY_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+# the spec folder of a signoff run of $(CONFIG), and that run's name for the table and plots,
+# for example DATASHEET_RUN="clean-clone CI of 1234abc"
+SPEC_RUN ?= build/signoff/canter/spec
+DATASHEET_RUN ?=
+
+.PHONY: standby-temp plots datasheet
+
+# the standby bench at 1.95 V over temperature at tt and ff: ten whole-macro runs of about 6 CPU
+# minutes and 3 GB each, so two at a time whatever JOBS says; writes doc/standby_temp.csv
+standby-temp: rtl layout
+	$(SIGNOFF) sim $(CONFIG) standby --corner tt,ff --at vdd=1.95 --at temp=$(STANDBY_TEMPS) -j 2 --out $(STANDBY_OUT)
+	$(PYTHON) scripts/standby_temp.py $(STANDBY_OUT)/spec/values.csv --corners tt,ff --vdd 1.95 --temps=$(STANDBY_TEMPS) \
+		--made-by "make standby-temp on commit $(STANDBY_COMMIT): signoff sim $(CONFIG) standby --corner tt,ff --at vdd=1.95 --at temp=$(STANDBY_TEMPS)" \
+		--out doc/standby_temp.csv
+
+plots:
+	@test -n "$(DATASHEET_RUN)" || { echo "plots: name the run in $(SPEC_RUN) with DATASHEET_RUN=..."; exit 1; }
+	$(PYTHON) scripts/plots.py --spec $(SPEC_RUN) --spec-run "$(DATASHEET_RUN)" --standby doc/standby_temp.csv \
+		--sweep doc/model_sweep.csv --out doc
+
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo "datasheet: name the run in $(SPEC_RUN) with DATASHEET_RUN=..."; exit 1; }
+	$(PYTHON) scripts/datasheet.py --values $(SPEC_RUN)/values.csv --run "$(DATASHEET_RUN)" --config $(CONFIG) --doc doc/datasheet.md
+
+# Controller on the stock OpenROAD flow (ORFS, sky130hd), everything under build/ctrl_flow; the
+# ctrl_bench, ctrl_reset and ctrl_flow benches read its results. The flow's CPU and wall time go to
+# build/ctrl_flow/time.log.
+CTRL_FLOW := build/ctrl_flow
+CTRL_RESULTS := $(CTRL_FLOW)/results/sky130hd/canter_ctrl/base
+
+.PHONY: ctrl-flow ctrl-bench
+test: ctrl-flow
+
+ctrl-flow: $(CTRL_RESULTS)/6_final.odb
+
+$(CTRL_RESULTS)/6_final.odb: rtl/canter_ctrl.sv flow/ctrl/config.mk flow/ctrl/constraint.sdc
+	@rm -rf $(CTRL_FLOW) && mkdir -p $(CTRL_FLOW)
+	/usr/bin/time -v -o $(CTRL_FLOW)/time.log $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/ctrl/config.mk \
+		WORK_HOME=$(CURDIR)/$(CTRL_FLOW) > $(CTRL_FLOW)/flow.log 2>&1 || { tail -n 40 $(CTRL_FLOW)/flow.log; exit 1; }
+	@grep -E 'Elapsed|User time|System time' $(CTRL_FLOW)/time.log
+
+ctrl-bench: ctrl-flow
+	$(SIGNOFF) sim $(CONFIG) ctrl_bench --corner tt --out build/ctrl_bench
+
+# The read model at the five corners, outside CI (about 2.5 CPU minutes a corner, two at a time); prints
+# the error probability against code beside the checker's code and writes doc/model_sweep.csv. A missed
+# row does not stop it, but a corner whose bench gave no result does.
+MODEL_SWEEP := build/model_sweep
+
+.PHONY: model-sweep
+model-sweep: layout
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j 2 --out $(MODEL_SWEEP)
+	$(PYTHON) model/model_sweep.py $(MODEL_SWEEP)/spec/model --out doc/model_sweep.csv \
+		--made-by "make model-sweep on commit $$(git describe --always --dirty): signoff sim $(CONFIG) model at tt, ss, ff, sf and fs"

@@ -25,6 +25,11 @@
 
 * The run stops once the driver is done. The end time only bounds a macro that never calibrates:
 * 40 cycles of calibration, the 38 accesses and some margin. Steps up to 2 ns in quiet phases.
+* bypass skips a device's evaluation while its terminals move less than the tolerances. Side by side
+* with and without it, the checker's errors, code and calibration cycles were equal at tt, ss and
+* ff, access and read current within 0.5 %, for 20 % less CPU. Slow ramps, where it freezes device
+* charge (rbl_load), are judged in benches that run without it.
+.options bypass=1
 .tran 0.5n 1800n 0 2n
 .csparam vdd_level = {vdd}
 

@@ -76,7 +76,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - A chip calibrated hot at 1.95 V that drifts to cold at 1.6 V while awake can need several codes more than its guard, so stored zeros read as ones. Every bench calibrates and reads at one supply and temperature.
      - read errors after drift
      - For each process corner, the code calibrated at each supply and temperature extreme must read without error at the others, and the delay line's tracking or the guard must be sized to meet it.
-     - `make drift` outside CI, recorded in doc/drift.md (60 cross reads on this tree, all without error; at ff, 1.6 V, -40 C calibration keeps code 7, see DR28)
+     - `make drift` outside CI, recorded in doc/drift.md (60 cross reads, all without error; after the wordline drivers' change of DR30 the codes at ff are 3 to 4, where they were 5 to 7)
    * - DR14
      - The sense latch was a double-tail latch where the specification names a StrongARM, chosen after reads of 1 flipped under the trapezoidal rule.
      - the specification's block is not built
@@ -140,7 +140,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR26
      - bypass=1 saved 19 % of a checker run, but the rbl_load bench discharges each RBL by about 0.5 mV a step, under bypass's tolerance, and rbl_ratio at ff fell from 1.68 to 1.56.
      - wrong figures in simulation
-     - bypass stays off.
+     - bypass stays off in the configuration; the checker decks set it themselves (DR31).
      - row rbl_ratio (1.68 at ff without bypass)
    * - DR27
      - The drawn column's wire on SAE, PREB, RWL and RBL was typed into scripts/netlist.py, and the column bench typed out the other columns' loads by hand, so a layout change would not reach the decks.
@@ -150,10 +150,30 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR28
      - At ff, 1.6 V and -40 C the replica first passes at code 7 in code_sweep (code 6 in the column bench), so calibration keeps code 7 with no guard and raises CAL_FAIL. The RWL rises in 351 ps there, the slowest of all corners and crossings.
      - breaks calibration at a crossing
-     - Not mended yet: the wordline drivers or the delay line's range.
-     - `make crossings` (doc/crossings.md), pending crossing_ff_cold_calibration
+     - Mended by DR30: the cause was the kit's ff model of a 4 to 5 um hvt pfet in the wordline drivers.
+     - `make crossings` (doc/crossings.md)
    * - DR29
      - At ff, 1.6 V and -40 C the first read after an idle cycle fires SAE 13.9 ps after a back-to-back read, over the 12 ps of row sae_first_read, though under a quarter of the 76 ps step there.
      - calibration read differs from user reads
      - Not mended yet.
      - `make crossings` (doc/crossings.md), pending crossing_ff_cold_sae_first
+   * - DR30
+     - The kit's ff models give an hvt pfet of 4 to 5 um less than half the current per um of its other widths (38 against 90 uA/um at 5 um, -40 C, 1.6 V). The read and write wordline drivers' pull-ups were 5 and 4 um, so at ff, 1.6 V and -40 C the RWL rose in 351 ps and calibration ran out of codes (DR28).
+     - breaks calibration at a crossing
+     - Each driver's pull-up is two equal devices in the healthy width bin (2.5 and 2.0 um). The RWL rise there is 160 ps and code_sweep's first pass 2.
+     - decoder and code_sweep at the crossings (doc/crossings.md); doc/failures.md
+   * - DR31
+     - CI's summed CPU stood at 186 to 201 minutes against 200 before the model and the controller's flow were added, and the ten checkerboard and inverse runs took 152 of them.
+     - CI time
+     - The two checker decks set bypass=1 themselves. In signoff sim runs of the checker with and without it (tt and ff on this tree, ss against the last CI), errors, code and calibration cycles were equal, access within 0.2 % and read current within 0.5 %, and each run took 20 % less CPU (849 against 1,058 s at tt, 723 against 901 s at ff). The configuration keeps bypass off for every other bench, since it froze device charge on the rbl_load bench's slow ramps (DR26).
+     - CI's summed CPU in the README; rows checkerboard, read_access, read_current
+   * - DR32
+     - A testbench that holds RST_N low by an initialiser gives the controller's asynchronous clears (negedge rst_n) no event, so the RTL's outputs stay unknown until a clock edge, while the routed netlist's kit flops clear on the level. A reset test written that way would fail on the RTL for a reason that silicon does not have, or pass on a bench that never exercised the clear.
+     - false result in simulation
+     - ctrl_bench and ctrl_reset drive RST_N from unknown to low, as a pin does at power-up, and then count unknown outputs with no clock edge. The RTL is unchanged.
+     - ctrl_reset (row controller_reset) on the RTL and the routed netlist
+   * - DR33
+     - In the first run of the stock flow, a removal (hold) check of RST_N against the clock made the flow pad the reset tree with about 3 ns of hold buffers, although only the release of RST_N is synchronised. Until AWAKE rises, every flop but the synchroniser's first stage and the REP_Q sample loads its reset value, and the REP_Q sample is judged only during the search, many cycles later.
+     - area and a slower reset tree
+     - The SDC drops the hold check from RST_N and keeps its recovery check with the budget of an ordinary input.
+     - ctrl_flow (rows controller_routed, controller_slack_slow, controller_slack_fast)

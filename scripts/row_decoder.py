@@ -58,7 +58,11 @@ def decoder():
                       mos(f"{prefix}n1", gate, enable, f"{kind}S{row}", "n", gate_n),
                       mos(f"{prefix}n2", f"{kind}S{row}", first, f"{kind}T{row}", "n", gate_n),
                       mos(f"{prefix}n3", f"{kind}T{row}", second, "VSS", "n", gate_n)]
-            lines += inverter(f"{prefix}d", f"{kind}WL{row}", gate, driver_n, driver_p)
+            # The kit's ff corner gives a single hvt pfet of 4 to 5 um half the current per um of
+            # its other widths (38 against 90 uA/um at 5 um, -40 C, 1.6 V), so each driver's
+            # pull-up is two equal halves in the healthy width bin.
+            lines += [mos(f"{prefix}dp{half}", f"{kind}WL{row}", gate, "VDD", "p", driver_p / 2) for half in (1, 2)]
+            lines.append(mos(f"{prefix}dn", f"{kind}WL{row}", gate, "VSS", "n", driver_n))
         lines.append("")
     lines.append(".ends canter_row_decoder")
     return "\n".join(lines) + "\n"

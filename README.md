@@ -66,14 +66,16 @@ The project needs `signoff`, the sign-off command installed on this machine, whi
 
 ## Set-up and use
 
-The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the controller, Verilator 5 and g++ for the whole-macro decks' vector driver, KLayout (and its Python module), Magic and Netgen for the drawn column, Python 3 with numpy and pytest, the sky130A kit under PDK_ROOT, and `signoff`. On a fresh machine of this kind two commands do everything:
+The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the controller, Verilator 5 and g++ for the whole-macro decks' vector driver, KLayout (and its Python module), Magic and Netgen for the drawn column, OpenROAD-flow-scripts (FLOW_HOME) with Yosys and OpenROAD for the controller's flow, Python 3 with numpy, scipy and pytest, the sky130A kit under PDK_ROOT, and `signoff`. On a fresh machine of this kind two commands do everything:
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller, the vector driver and the layout, and runs the main job, the checkerboard run at tt, printing its figures |
-| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
+| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the controller's OpenROAD flow, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
 
-`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners` and `make crossings`.
+`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners`, `make crossings`, `make model-sweep` and `make standby-temp`.
+
+The datasheet (doc/datasheet.md) is built outside CI. `make standby-temp` runs the standby bench at 1.95 V and -40, 0, 27, 85 and 125 C at tt and ff, two runs at a time, and writes doc/standby_temp.csv. `make datasheet DATASHEET_RUN="clean-clone CI run of <commit>"` types the table of electrical characteristics into the datasheet from the values.csv of a `signoff run` (SPEC_RUN, build/signoff/canter/spec by default), and `make plots` with the same name draws the datasheet's curves into doc/. Only `make plots` needs matplotlib, so CI does not install it.
 
 ## Ports
 
@@ -108,13 +110,34 @@ The drawn column comes from layout/canter_template.py. An alias table maps gener
 | spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py and canter_row_decoder.sp by scripts/row_decoder.py, the rest is hand-written |
 | layout/ | the klayout.db template of the read column and the script that renders its PNG |
 | rtl/ | canter_ctrl.sv, the calibration controller |
-| benches/ | ngspice decks and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
-| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, and drift.py for the drift cross-check |
+| flow/ | ctrl/: the controller's configuration and SDC for the stock OpenROAD flow, and the OpenSTA script of the ctrl_flow bench |
+| model/ | canter_model.py, the model of read timing and bit errors; model_bench.py, the bench that measures its parameters and the transistor read; model_sweep.py for `make model-sweep` |
+| benches/ | ngspice decks, the controller's Icarus testbenches (ctrl_bench.sv, ctrl_reset.sv) and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
+| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet |
 | signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), the locked limits' copy and the pending list |
 | mc/ | column_mc.toml, the column mismatch run that is too long for CI |
 | runs/ | crossings.toml, the block benches at the crossings of the specification's ranges, outside CI |
 | tests/ | unit tests of the measurement code, test inputs in tests/cases (the checkerboard, inverse and retention vectors), planted faults in tests/faults |
-| doc/ | design_review.rst, failures.md, drift.md, column_mc.md, crossings.md and the layout's PNG |
+| doc/ | datasheet.md with its curves, design_review.rst, failures.md, drift.md, column_mc.md, crossings.md, model_sweep.csv, standby_temp.csv and the layout's PNG |
+
+## Controller verification
+
+The controller has a self-checking testbench (benches/ctrl_bench.sv) that Icarus runs twice, on the RTL and on the routed netlist with the kit cells' functional models at one unit of delay a cell. Around the controller it models the replica column, a 16 x 16 array and the interface's select muxes, AND gates and code latches. The replica reads correctly from code N on, for N = 0 to 7 and for never, and a read below N goes wrong in row 0, in row 1 or in both. REP_Q follows 4 ns after the edge that launches a read and holds until the next one. For each case the bench checks CODE and CAL_FAIL, READY within 40 cycles, the settle time and the order of the calibration reads, and that the user's writes and reads (driven all through calibration) reach the array only after READY. It also drops RST_N between edges with the clock stopped at every cycle from release to DONE and checks that every output clears, and pulses RST_N during the search to check that calibration starts over. benches/ctrl_reset.sv holds RST_N low from power-up with no clock edge and counts outputs that are X or Z. Note that RST_N must go from unknown to low in these benches: held low by an initialiser it gives the RTL's edge-triggered clears no event, and the RTL outputs then stay X until a clock edge.
+
+`make ctrl-flow` takes rtl/canter_ctrl.sv through the stock OpenROAD flow (ORFS in FLOW_HOME with its Yosys and OpenROAD, sky130hd) with flow/ctrl/config.mk and flow/ctrl/constraint.sdc, and writes everything under build/ctrl_flow. It repairs at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate, a 50 MHz clock, REP_Q arriving up to 8 ns after the edge and 4 ns for the other ports. `make test` runs it before sign-off. The ctrl_flow bench reads its routing reports and times the routed design in OpenSTA with the extracted parasitics, one Liberty at a time. A run of `signoff sim` on each of the three benches at tt on this tree gave:
+
+| figure | value |
+|---|---|
+| ctrl_bench failures, RTL and routed | 0 and 0 |
+| cycles from release to READY, first pass at code 0 to never | 14 to 28 |
+| ctrl_reset unknown outputs, RTL and routed | 0 and 0 |
+| routing violations (DRC, antenna, unrouted nets) | 0 |
+| worst slack at ss, 100 C, 1.60 V (hold; setup 11.84) | 0.59 ns |
+| worst slack at ff, -40 C, 1.95 V (hold; setup 11.86) | 0.14 ns |
+| power at tt, 50 MHz, the timer's default input activity | 110 uW (23 uW switching) |
+| size | 132 cells (31 flops) and 50 taps on 4,500 um2 of die |
+
+The whole-macro decks run the controller as logic, so the read current row does not count its 110 uW (about 0.06 mA at 1.8 V). Two runs of the flow on one thread took 101 and 109 s of CPU and 1 minute 40 s and 1 minute 48 s of wall time, half of it in global and detailed routing. The three benches take 1 to 3 s of CPU each under `signoff sim`. The planted fault tests/faults/ctrl_guard_launch_code.patch adds the guard step to the code of the read still in the pipe, and ctrl_bench counts 23 failures on it.
 
 ## CPU time
 

@@ -4,7 +4,7 @@ One data column (the drawn column's extraction) and the replica column (schemati
 
 ## What has run
 
-`make column-mc` (`signoff sim mc/column_mc.toml column_mc -j 3`) ran the 30 samples at each of tt, ss and fs on 2026-12-25 between 20:42 and 22:00 UTC, on the tree of commit 0b2f41d (the other 15 columns' loads from benches/other_columns.sp, trtol=3). Every sample ran to the end and none raised CAL_FAIL.
+`make column-mc` (`signoff sim mc/column_mc.toml column_mc -j 3`) ran the 30 samples at each of tt, ss and fs on 2026-12-25 between 20:42 and 22:00 UTC, on the tree of commit 0b2f41d (the other 15 columns' loads from benches/other_columns.sp, trtol=3). Every sample ran to the end and none raised CAL_FAIL. These runs came before the wordline drivers' pull-ups were split in two (design review, DR30), which changes the kit's bin of those devices and mends a weak ff model; they have not been run again since.
 
 | corner | samples | errors | calibrated code | worst read-of-1 margin (mV) | worst read-of-0 margin (mV) |
 |---|---|---|---|---|---|

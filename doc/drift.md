@@ -6,7 +6,7 @@ The runs use the column bench (benches/column.sp) with `sweep = 1`, which reads 
 
 ## How it was run
 
-`make drift` (scripts/drift.py) ran 20 of 20 sweeps (5 corners, 4 extremes each) with nominal devices, on the netlists that signoff/canter.toml selected at the time. The sweeps finished between 2026-12-25 20:46 and 21:22 UTC.
+`make drift` (scripts/drift.py) ran 20 of 20 sweeps (5 corners, 4 extremes each) with nominal devices, on the netlists that signoff/canter.toml selected at the time. The sweeps finished between 2026-12-26 01:30 and 02:04 UTC.
 
 ## Calibrated codes
 
@@ -14,11 +14,11 @@ The netlist column is a hash of the cells and subcircuits that each corner's swe
 
 | corner | 1.6 V, -40 C | 1.6 V, 125 C | 1.95 V, -40 C | 1.95 V, 125 C | netlist |
 |---|---|---|---|---|---|
-| tt | 3 | 3 | 4 | 4 | 716e7564 |
-| ss | 4 | 4 | 4 | 4 | 716e7564 |
-| ff | 7 | 5 | 6 | 5 | 716e7564 |
-| sf | 3 | 3 | 3 | 3 | 716e7564 |
-| fs | 3 | 4 | 4 | 4 | 716e7564 |
+| tt | 3 | 3 | 4 | 4 | 378ad70a |
+| ss | 4 | 4 | 4 | 4 | 378ad70a |
+| ff | 3 | 3 | 4 | 4 | 378ad70a |
+| sf | 3 | 3 | 3 | 3 | 378ad70a |
+| fs | 3 | 4 | 4 | 4 | 378ad70a |
 
 ## Cross-check
 
@@ -28,47 +28,47 @@ Each cell gives the errors of the two data reads and the read-1 and read-0 margi
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 270 / 106 mV | 0 errors, 329 / 234 mV | 0 errors, 325 / 253 mV |
-| 1.6 V, 125 C (3) | 0 errors, 274 / 86 mV | (own) | 0 errors, 329 / 234 mV | 0 errors, 325 / 253 mV |
-| 1.95 V, -40 C (4) | 0 errors, 274 / 343 mV | 0 errors, 269 / 480 mV | (own) | 0 errors, 325 / 652 mV |
-| 1.95 V, 125 C (4) | 0 errors, 274 / 343 mV | 0 errors, 269 / 480 mV | 0 errors, 329 / 572 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 270 / 105 mV | 0 errors, 329 / 156 mV | 0 errors, 325 / 251 mV |
+| 1.6 V, 125 C (3) | 0 errors, 274 / 72 mV | (own) | 0 errors, 329 / 156 mV | 0 errors, 325 / 251 mV |
+| 1.95 V, -40 C (4) | 0 errors, 273 / 334 mV | 0 errors, 269 / 481 mV | (own) | 0 errors, 325 / 686 mV |
+| 1.95 V, 125 C (4) | 0 errors, 273 / 334 mV | 0 errors, 269 / 481 mV | 0 errors, 329 / 584 mV | (own) |
 
 ### ss
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (4) | (own) | 0 errors, 271 / 348 mV | 0 errors, 331 / 419 mV | 0 errors, 327 / 539 mV |
-| 1.6 V, 125 C (4) | 0 errors, 276 / 129 mV | (own) | 0 errors, 331 / 419 mV | 0 errors, 327 / 539 mV |
-| 1.95 V, -40 C (4) | 0 errors, 276 / 129 mV | 0 errors, 271 / 348 mV | (own) | 0 errors, 327 / 539 mV |
-| 1.95 V, 125 C (4) | 0 errors, 276 / 129 mV | 0 errors, 271 / 348 mV | 0 errors, 331 / 419 mV | (own) |
+| 1.6 V, -40 C (4) | (own) | 0 errors, 271 / 337 mV | 0 errors, 331 / 401 mV | 0 errors, 328 / 526 mV |
+| 1.6 V, 125 C (4) | 0 errors, 276 / 126 mV | (own) | 0 errors, 331 / 401 mV | 0 errors, 328 / 526 mV |
+| 1.95 V, -40 C (4) | 0 errors, 276 / 126 mV | 0 errors, 271 / 337 mV | (own) | 0 errors, 328 / 526 mV |
+| 1.95 V, 125 C (4) | 0 errors, 276 / 126 mV | 0 errors, 271 / 337 mV | 0 errors, 331 / 401 mV | (own) |
 
 ### ff
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (7) | (own) | 0 errors, 266 / 829 mV | 0 errors, 325 / 408 mV | 0 errors, 320 / 1091 mV |
-| 1.6 V, 125 C (5) | 0 errors, 269 / -137 mV | (own) | 0 errors, 324 / 191 mV | 0 errors, 319 / 607 mV |
-| 1.95 V, -40 C (6) | 0 errors, 270 / -2 mV | 0 errors, 266 / 637 mV | (own) | 0 errors, 319 / 813 mV |
-| 1.95 V, 125 C (5) | 0 errors, 269 / -137 mV | 0 errors, 265 / 467 mV | 0 errors, 324 / 191 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 266 / 182 mV | 0 errors, 325 / 198 mV | 0 errors, 320 / 361 mV |
+| 1.6 V, 125 C (3) | 0 errors, 271 / 56 mV | (own) | 0 errors, 325 / 198 mV | 0 errors, 320 / 361 mV |
+| 1.95 V, -40 C (4) | 0 errors, 271 / 376 mV | 0 errors, 266 / 572 mV | (own) | 0 errors, 320 / 769 mV |
+| 1.95 V, 125 C (4) | 0 errors, 271 / 376 mV | 0 errors, 266 / 572 mV | 0 errors, 326 / 548 mV | (own) |
 
 ### sf
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 268 / 346 mV | 0 errors, 328 / 393 mV | 0 errors, 324 / 585 mV |
-| 1.6 V, 125 C (3) | 0 errors, 273 / 231 mV | (own) | 0 errors, 328 / 393 mV | 0 errors, 324 / 585 mV |
-| 1.95 V, -40 C (3) | 0 errors, 273 / 231 mV | 0 errors, 268 / 346 mV | (own) | 0 errors, 324 / 585 mV |
-| 1.95 V, 125 C (3) | 0 errors, 273 / 231 mV | 0 errors, 268 / 346 mV | 0 errors, 328 / 393 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 268 / 343 mV | 0 errors, 328 / 350 mV | 0 errors, 324 / 579 mV |
+| 1.6 V, 125 C (3) | 0 errors, 273 / 211 mV | (own) | 0 errors, 328 / 350 mV | 0 errors, 324 / 579 mV |
+| 1.95 V, -40 C (3) | 0 errors, 273 / 211 mV | 0 errors, 268 / 343 mV | (own) | 0 errors, 324 / 579 mV |
+| 1.95 V, 125 C (3) | 0 errors, 273 / 211 mV | 0 errors, 268 / 343 mV | 0 errors, 328 / 350 mV | (own) |
 
 ### fs
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 271 / -49 mV | 0 errors, 329 / 11 mV | 0 errors, 326 / 97 mV |
-| 1.6 V, 125 C (4) | 0 errors, 274 / 183 mV | (own) | 0 errors, 329 / 288 mV | 0 errors, 326 / 442 mV |
-| 1.95 V, -40 C (4) | 0 errors, 274 / 183 mV | 0 errors, 270 / 289 mV | (own) | 0 errors, 326 / 442 mV |
-| 1.95 V, 125 C (4) | 0 errors, 274 / 183 mV | 0 errors, 270 / 289 mV | 0 errors, 329 / 288 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 270 / -54 mV | 0 errors, 330 / 142 mV | 0 errors, 327 / 133 mV |
+| 1.6 V, 125 C (4) | 0 errors, 274 / 168 mV | (own) | 0 errors, 330 / 333 mV | 0 errors, 327 / 523 mV |
+| 1.95 V, -40 C (4) | 0 errors, 274 / 168 mV | 0 errors, 270 / 290 mV | (own) | 0 errors, 327 / 523 mV |
+| 1.95 V, 125 C (4) | 0 errors, 274 / 168 mV | 0 errors, 270 / 290 mV | 0 errors, 330 / 333 mV | (own) |
 
 ## Result
 
-All 60 cross reads were free of errors. The smallest read-1 margin was 265 mV and the smallest read-0 margin -137 mV.
+All 60 cross reads were free of errors. The smallest read-1 margin was 266 mV and the smallest read-0 margin -54 mV.

@@ -72,8 +72,9 @@ The first clean-clone CI with the drawn column ran the column bench in signoff/c
 The whole-macro decks cost about 22 minutes of CPU each at tt, so CI's summed CPU stayed near 290 minutes. A 300 ns piece of the checker with `rusage` (signoff sim at tt, 2026-12-25) showed 3.9 Newton iterations a time point and 862 rejected of 3,694 points, and changing trtol or itl4 in the options left every count the same. The log said why: ngspice lowers trtol to 1 in any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), and the controller's and the vector driver's bridges are XSPICE devices, so the trtol=3 of the configuration held only in decks without them. The init now sets `xtrtol=3`, which gives those decks the same trtol as the block benches. The same piece of the checker then took 203 s of CPU against 291 s in those runs.
 
 ## bypass moved the RBL capacitance
-`bypass=1` saved another 19 % of a checker run (759 s against 1,312 s in signoff sim runs of the checker at tt on 2026-12-25, four side by side, together with xtrtol=3, with the same errors, code and calibration cycles). In the full `signoff run` that followed in the work tree, rbl_ratio at ff fell from 1.68 to 1.56, just above its 1.55 floor. The rbl_load bench discharges each RBL with 2 uA, about 0.5 mV a time step, which stays under bypass's tolerance, so the devices' charges on the RBL were not updated and the capacitance came out low. rbl_load at ff gave 1.678 without bypass and 1.559 with it. bypass stays off.
+`bypass=1` saved another 19 % of a checker run (759 s against 1,312 s in signoff sim runs of the checker at tt on 2026-12-25, four side by side, together with xtrtol=3, with the same errors, code and calibration cycles). In the full `signoff run` that followed in the work tree, rbl_ratio at ff fell from 1.68 to 1.56, just above its 1.55 floor. The rbl_load bench discharges each RBL with 2 uA, about 0.5 mV a time step, which stays under bypass's tolerance, so the devices' charges on the RBL were not updated and the capacitance came out low. rbl_load at ff gave 1.678 without bypass and 1.559 with it. bypass stays off in the configuration. The two checker decks set it themselves, after runs with and without it gave the same errors, code and calibration cycles, and access and read current within 0.5 % (design review, DR31).
 
 ## Calibration out of codes at fast, cold and low supply
-`make crossings` (doc/crossings.md) ran the block benches at pairings of process, supply and temperature that the five corners leave out. At ff, 1.6 V and -40 C code_sweep passed the replica only at code 7, so the controller would keep code 7 with no guard and raise CAL_FAIL, and the first read after an idle cycle fired SAE 13.9 ps after a back-to-back read (row sae_first_read, 12 ps). The drift cross-check had already calibrated to code 7 there. The cause found so far is a slow read wordline: the decoder bench gives 351 ps of RWL rise at that crossing, against 121 to 242 ps at the others, while the delay line is about as fast as at the other fast crossings. Why the fast corner gives the slowest wordline is not yet known, so there is no fix yet; both cases stand in signoff/pending.
+`make crossings` (doc/crossings.md) ran the block benches at pairings of process, supply and temperature that the five corners leave out. At ff, 1.6 V and -40 C code_sweep passed the replica only at code 7, so the controller would keep code 7 with no guard and raise CAL_FAIL, and the first read after an idle cycle fired SAE 13.9 ps after a back-to-back read (row sae_first_read, 12 ps). The decoder bench gave 351 ps of RWL rise there, against 121 to 242 ps at the other crossings.
 
+The cause is in the kit's models. An operating-point sweep of one hvt pfet (1.6 V on gate and drain, l = 0.15 um, widths 0.42 to 7 um) gives at -40 C 81 to 87 uA per um of width at tt and 61 to 70 at ss for every width, but at ff 88 to 110 up to 3 um, then 62 at 4 um and 38 at 5 um, and 90 again at 7 um. The same dip shows at 27 and 125 C (50 and 61 uA per um at 5 um). The read wordline drivers' 5 um pull-ups and the write drivers' 4 um ones sit in that bin, so at ff they were weaker than at ss. The standard-Vt pfet and the nfet show no such dip. scripts/row_decoder.py now builds each driver's pull-up from two equal devices (2.5 um and 2.0 um). At ff, 1.6 V and -40 C the RWL rise went from 351 to 160 ps and code_sweep's first pass from 7 to 2 (signoff sim of decoder and code_sweep on runs/crossings.toml, 2026-12-26).

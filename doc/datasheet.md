@@ -1,0 +1,194 @@
+# Canter datasheet (first cut)
+
+Canter is a 256-bit synchronous SRAM hard macro for the SKY130 process (sky130A kit), organised as 16 words of 16 bits. It is built on 8T cells, whose decoupled read port discharges a single-ended read bitline (RBL), and each RBL is sensed by a StrongARM latch against a switched resistor divider at 0.85 VDD. The moment of sensing is not fixed. At every wake-up the macro reads a replica column of hard-wired cells at each code of a 3-bit delay line, shortest delay first, keeps the first code that reads the replica correctly and adds one code of guard. The macro therefore trims its own read timing to the process, supply and temperature it wakes up in.
+
+The macro runs from one 1.6 to 1.95 V supply, from -40 to 125 C, with a 50 MHz clock from the host. It sleeps while RST_N is low, keeping its data, and recalibrates every time RST_N rises.
+
+Every figure on this sheet comes from transistor-level ngspice runs on the sky130A models. There is no silicon yet. Each figure names the run that made it, and the sources (schematic, extracted column or model) are given in the table.
+
+## Block diagram
+
+```
+ A[3:0] D[15:0] EN WE      CLK      RST_N
+      |                     |         |
+ +----v---------------------v--+   +--v-------------------+
+ | interface (kit cells)       |<--| controller           |
+ | mux user/cal, input flops,  |   | sync, wake,          |
+ | code latches, Q drivers     |-->| calibration FSM      |
+ +--+--------+--------+--------+   +--+-------------------+
+    |A,RE,WE |CODE    |D                 |AWAKE, READY, CAL_FAIL, CODE
+ +--v-----+ +v-------------+ +---------+ |
+ | timing |-| delay line   | |reference|<+ AWAKE gates the divider
+ | PREB,  | | 3-bit code   | | VREF    |
+ | WLEN   | +------+-------+ +----+----+
+ +--+-----+        | SAE          | VREF
+ +--v-----------+  +--------------+---------------------------+
+ | row decoder  |  | 16 data columns          | replica column |
+ | RWL[15:0]    |->| 16 x 8T, precharge,      | 16 hard-wired  |
+ | WWL[15:0]    |  | write driver, latch      | cells, latch   |
+ +--------------+  +-----------+--------------+-------+--------+
+                               | Q[15:0]              | REP_Q -> controller
+```
+
+The interface samples the user's address, data and controls at the CLK rise, or the controller's during calibration. The timing block starts each access from a dummy flop, raises the read or write wordline enable once the address is decoded, and starts the delay line, whose output fires the sense enable (SAE) of all 17 latches. The replica column holds row r at r mod 2 and carries about 1.8 times the RBL load of a data column, so it is always slower than any data column and a code that reads the replica also reads the data. The controller is synthesisable SystemVerilog.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | 50 MHz clock. The high phase is the access and the low phase is the precharge. |
+| RST_N | input | Low puts the macro into standby at once, with no clock edge needed (divider, precharge and wordlines off). The rising edge wakes it and starts calibration. |
+| EN | input | Access enable, sampled at the CLK rise. Ignored until READY is high. |
+| WE | input | Write enable (high) or read (low), sampled at the CLK rise with EN. |
+| A[3:0] | input | Word address, sampled at the CLK rise. |
+| D[15:0] | input | Write data, sampled at the CLK rise. |
+| Q[15:0] | output | Read data. Changes only after the CLK rise of a read and is held until the next read. |
+| READY | output | Calibration finished. High until the next sleep. |
+| CAL_FAIL | output | Calibration found no usable code: either no code read the replica, or only code 7 did and there was no room for the guard. CODE is then 7. |
+| CODE[2:0] | output | The delay code in use, for test and monitoring. |
+| VDD | supply | One supply for cells and periphery. |
+| VSS | ground | |
+
+The pins follow Canter architecture, section Top-level ports.
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.6 | 1.8 | 1.95 | V |
+| temperature | -40 | 27 | 125 | C |
+| clock frequency | | 50 | | MHz |
+
+These are the ranges of the Canter specification. Only 50 MHz with a 50 % duty cycle (10 ns high) and 0.1 ns edges through 50 Ohm has been simulated. The corners at which the rows are judged pair the kit's process corners with the ends of these ranges, and are listed under the table below.
+
+## Operation
+
+### Wake-up and calibration
+
+RST_N is synchronised to CLK in two cycles, after which the controller raises AWAKE internally (divider and precharge on) and waits 8 cycles for VREF to settle. It then reads replica row 0 (holds 0) and row 1 (holds 1) at code 0, one cycle each, then at code 1 and so on. The first code c that reads both rows correctly gives CODE = c + 1, and READY rises. If only code 7 passes, or no code does, CODE is 7 and CAL_FAIL rises with READY, so the host is never left waiting. EN is ignored until READY is high.
+
+```
+             sync    VREF settles      replica reads, two cycles a code
+CLK      _/-\_/-\_/-\_/-\ .. _/-\_/-\_/-\_/-\_/-\_/-\ .. _/-\_/-\_/-\_/-\_
+RST_N    __/-----------------------------------------------------------------
+AWAKE    ________/-----------------------------------------------------------
+replica            (none)        | r0 | r1 | r0 | r1 |  ..  | r0 | r1 |
+code tried                       |    0    |    1    |  ..  |    c    |
+READY    ______________________________________________________ .. ____/----
+CODE     ==0=================================================== .. ====X c+1
+EN       xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx .. xxxxxx| user
+```
+
+In the clean-clone CI run of c977033 the checkerboard runs counted 18 to 22 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to codes 3 (tt, ss, sf), 4 (fs) and 5 (ff). The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check).
+
+### Read and write
+
+Every access reads or writes a whole 16-bit word. A, D, EN and WE are sampled at the CLK rise. The wordline is up during the high phase and the read bitlines are precharged during the low phase. A write is done within the high phase of its own cycle. On a read, Q changes after the CLK rise and then holds until the next read, so idle and write cycles leave it unchanged.
+
+```
+           -10 ns        0 ns                 10 ns                20 ns
+CLK        ______________/--------------------\____________________/-------
+A, EN, WE  ==X=========== read, word 5 =======X===== next =================
+RWL5       _______________/-----------------\______________________________
+SAE        ______________________/----------\______________________________
+Q          ================ old =========X======= word 5 ================== (held)
+                         |<- t_access -->|
+```
+
+t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of c977033 it was 1.94 ns at ff to 3.59 ns at ss, against 8 ns (specification) and 5 ns (stretch). The same run measured 0.215 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA.
+
+Setup and hold times have not been characterised. In the testbenches the inputs change at the CLK fall (100 ps edges through 1 kOhm), so they are set up half a cycle before the CLK rise that samples them and held half a cycle after it.
+
+### Sleep
+
+RST_N low stops the macro at once, with no clock edge needed. The divider, precharge and wordlines go off and the cells keep their data. RST_N must stay high for one full cycle after the edge that samples the last write before a sleep, because RST_N low clears the write enable and the write wordline is due about 1 ns after the edge (the project overview, section Ports). When RST_N rises again the macro recalibrates and the data written before the sleep reads back (retention row in the table).
+
+The standby current was 1.79 uA at ff, 1.95 V and 125 C in the clean-clone CI run of c977033, against 20 uA (specification) and 8 uA (stretch). The periphery alone drew 1.69 uA there. Its dependence on temperature is given under Curves.
+
+## Electrical characteristics
+
+The whole-macro benches (checkerboard, inverse checkerboard, retention and standby) simulate the extracted netlist of the drawn read column in all 16 data columns, with the rest of the macro (replica column, decoder, timing, delay line, reference, interface) as schematic. These are marked "macro, extracted column". The column bench runs one extracted column, and the code sweep and RBL load benches carry the extracted column's RBL. Block benches marked "schematic" run the block's schematic with estimated wire loads. Rows with samples use fixed-seed mismatch.
+
+<!-- generated by scripts/datasheet.py from clean-clone CI run of c977033 (2026-12-26): rerun the script, do not edit the table -->
+### Electrical characteristics, clean-clone CI run of c977033 (2026-12-26)
+
+Rows of the specification:
+
+| parameter | conditions | limit | unit | tt | ss | ff | sf | fs | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Checkerboard errors, typical corner | tt | ≤ 0 | bits | 0 |  |  |  |  | macro, extracted column | met |
+| Checkerboard errors | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
+| Inverse checkerboard errors | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
+| Read access, checkerboard run | every corner | ≤ 8 | ns | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | macro, extracted column | met |
+| Read access, inverse run | every corner | ≤ 8 | ns | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | macro, extracted column | met |
+| Read access, stretch | every corner | ≤ 5 | ns | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | macro, extracted column | met (stretch) |
+| Calibration time | every corner | ≤ 40 | cycles | 18 | 18 | 22 | 18 | 20 | macro, extracted column | met |
+| Calibration time, inverse run | every corner | ≤ 40 | cycles | 18 | 18 | 22 | 18 | 20 | macro, extracted column | met |
+| Hold noise margin | ss and ff, 1.6 V, 125 C, worst of 30 samples | ≥ 150 | mV |  | 568 | 502 |  |  | schematic | met |
+| Standby current | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 1.79 |  |  | macro, extracted column | met |
+| Standby current, stretch | ff, 1.95 V, 125 C | ≤ 8 | uA |  |  | 1.79 |  |  | macro, extracted column | met (stretch) |
+| Supply current, continuous reads at 50 MHz | tt | ≤ 1 | mA | 0.215 |  |  |  |  | macro, extracted column | met |
+| Model read access against the extracted column | tt | ≤ 10 | % |  |  |  |  |  | model | not measured |
+| Controller bench failures | logic, no corners | ≤ 0 | failures |  |  |  |  |  | RTL | not measured |
+| Controller outputs unknown after reset | logic, no corners | ≤ 0 | outputs |  |  |  |  |  | RTL | not measured |
+| Controller routing and DRC violations | logic, no corners | ≤ 0 | violations |  |  |  |  |  | routed netlist | not measured |
+| Controller slack, slow corner | logic, no corners | ≥ 0 | ns |  |  |  |  |  | routed netlist | not measured |
+| Controller slack, fast corner | logic, no corners | ≥ 0 | ns |  |  |  |  |  | routed netlist | not measured |
+
+The project's own rows:
+
+| parameter | conditions | limit | unit | tt | ss | ff | sf | fs | source | status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Smallest delay step | every corner | ≥ 1 | ps | 80.0 | 95.2 | 71.4 | 67.8 | 111 | schematic | met |
+| Dummy flop reset lead | every corner | ≥ 1 | ps | 57.9 | 100 | 46.9 | 82.6 | 71.8 | schematic | met |
+| Dummy flop reset lead, mismatch | tt and ss, worst of 30 samples | ≥ 1 | ps | 50.3 | 83.8 |  |  |  | schematic | met |
+| SAE of a first read against a back-to-back read | every corner | ≤ 12 | ps | 2.47 | 2.66 | 1.05 | 2.75 | 1.33 | schematic | met |
+| SAE runt after a read | every corner | ≤ 100 | mV | 0.0174 | 0.00976 | 0.242 | 0.00982 | 0.0832 | schematic | met |
+| Sense latch offset sigma | tt, sigma of 30 samples | ≤ 12 | mV | 39.4 |  |  |  |  | schematic | unmet (39.4 at tt) |
+| Replica to data RBL capacitance | every corner | ≥ 1.55 | ratio | 1.79 | 1.91 | 1.68 | 1.81 | 1.77 | extracted column's RBL | met |
+| Calibrated code | tt | 2 to 4 | code | 3 |  |  |  |  | macro, extracted column | met |
+| Standby current, periphery alone | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 1.69 |  |  | schematic | met |
+| Q bits moved after a read | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
+| Retention errors after a sleep | tt | ≤ 0 | bits | 0 |  |  |  |  | macro, extracted column | met |
+| Replica first passing code, code sweep | every corner | 1 to 6 | code | 2 | 3 | 4 | 1 | 3 | extracted column's RBL | met |
+| Data errors at passing codes, code sweep | every corner | ≤ 0 | reads | 0 | 0 | 0 | 0 | 0 | extracted column's RBL | met |
+| Read-of-1 margin at SAE | ss, ff and fs | ≥ 161 | mV |  | 276 | 319 |  | 270 | extracted column | met |
+| Column bench errors | every corner | ≤ 0 | reads | 0 | 0 | 0 | 0 | 0 | extracted column | met |
+
+Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacitance high), ff (ff, 1.95 V, 125 C, resistors and wire capacitance low), sf (sf, 1.6 V, -40 C), fs (fs, 1.6 V, 125 C).
+<!-- end of the table generated by scripts/datasheet.py -->
+
+## Curves
+
+![read access and calibrated code against corner](plot_access_code.png)
+
+Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of c977033.
+
+![standby current against temperature](plot_standby_temp.png)
+
+Standby current of the whole macro at 1.95 V against temperature at tt and ff, from `make standby-temp`.
+
+The standby bench wakes the macro, lets RST_N fall during calibration, stops the clock and averages the supply current over 50 ns, 200 ns after the fall. The ten runs below are `make standby-temp` on the tree of commit 56c063d (two runs at a time, 22 minutes of wall time and 2,497 s of CPU in all). The ff points keep the ff corner's low resistors and wire capacitance.
+
+| temperature (C) | -40 | 0 | 27 | 85 | 125 |
+|---|---|---|---|---|---|
+| tt, 1.95 V (uA) | 0.0218 | 0.0238 | 0.0270 | 0.0772 | 0.278 |
+| ff, 1.95 V (uA) | 0.0161 | 0.0237 | 0.0487 | 0.421 | 1.79 |
+
+The point at ff and 125 C repeats the 1.79 uA of the clean-clone CI run. Below room temperature the current flattens at about 20 nA at both corners, and at -40 C tt draws a little more than ff.
+
+The bit error probability against delay code at the five corners comes from the read-timing model. `make plots` draws it (plot_error_code.png) from the model's sweep, which is not in the tree yet, so the curve is missing from this cut.
+
+![drawn read column](canter_column.png)
+
+The drawn read column (16 cells, precharge, write driver and sense latch), rendered by `make layout-png`.
+
+## Unmet and open
+
+The following stand open in the project's list of open items.
+
+- The sense latch's offset sigma is 39.4 mV over 30 samples at tt, against the 12 mV that the sense budget assumed. Three designs of the latch were tried. The read-of-1 margin row is therefore held to 4 times the measured 40 mV, and the column bench still shows at least 270 mV there.
+- At ff, 1.6 V and -40 C, a pairing inside the specification's ranges that the locked corners leave out, the replica first reads correctly at code 7. Calibration then raises CAL_FAIL and runs at code 7. The data column read without error at code 7 there, but the macro has no guard code at that point. The first read after an idle cycle also fires SAE 13.9 ps after a back-to-back read, against the project's own 12 ps (Corner crossings).
+- The read-timing model is not built, so its agreement with the extracted column (10 % at tt) is not measured and the error probability curve is missing.
+- The controller's self-checking bench, its reset test in Icarus and its run through the OpenROAD flow with slack at the slow and fast corners are not done.
+- The replica column is still schematic, with its extra load set from the extracted data RBL.
