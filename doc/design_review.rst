@@ -177,3 +177,8 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - area and a slower reset tree
      - The SDC drops the hold check from RST_N and keeps its recovery check with the budget of an ordinary input.
      - ctrl_flow (rows controller_routed, controller_slack_slow, controller_slack_fast)
+   * - DR34
+     - The model bench measures the drawn latch's decision threshold about 107 mV under VREF with the macro's 470 ps SAE edge, and a read-current sigma of 9.5 % at tt (about 13 % at ss and fs) against the 2.5 % of the sense budget. The model then gives a data bit 10^-8.85 of error probability at tt at the calibrated code and about 10^-5.9 at ss and fs.
+     - read errors under mismatch
+     - Not mended yet. A wider read stack or a faster SAE edge at the latch are the levers; one code more of guard gives 10^-12.1 at tt.
+     - model bench (rows model_code and model_error_rate, pending), `make model-sweep` (doc/model_sweep.csv)

@@ -10,8 +10,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CODES = 8
 
-# CODE after calibration in the checker runs of the clean-clone CI of eaaf2b9 (Results table)
-CHECKER_CODE = {"tt": 3, "ss": 3, "ff": 5, "sf": 3, "fs": 4}
+# CODE after calibration in the checker runs of the clean-clone CI of 42e88fc (Results table)
+CHECKER_CODE = {"tt": 3, "ss": 3, "ff": 4, "sf": 3, "fs": 4}
 
 
 def read_result(path):

@@ -67,6 +67,8 @@ TITLES = {
     "sweep_data_errors": "Data errors at passing codes, code sweep",
     "read1_margin": "Read-of-1 margin at SAE",
     "column_errors": "Column bench errors",
+    "model_code": "Calibrated code predicted by the model",
+    "model_error_rate": "Bit error probability at the calibrated code, log10",
 }
 
 

@@ -28,35 +28,42 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit eaaf2b9 (2026-12-25, 22:54 to 23:27 UTC). Its `signoff run signoff/canter.toml` ended SIGNOFF OPEN with every row met at every corner but the six rows not built yet and latch_offset_sigma, and `signoff run signoff/canter_column.toml` ended SIGNOFF PASS. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. The retention run at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d (recalibration in 18 to 22 cycles), the circuits of which eaaf2b9 leaves unchanged.
+The figures below come from the `.ci/run` on a clean clone of commit 42e88fc (2026-12-26, 02:40 to 03:11 UTC, with a copy of the shared lock beside the clone). Its `signoff run signoff/canter.toml` ended SIGNOFF OPEN with 31 of 33 rows met, the other two being latch_offset_sigma and the model's own model_error_rate, both in signoff/pending; its three planted faults were caught. `signoff run signoff/canter_column.toml` ended SIGNOFF PASS. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d (recalibration in 18 to 22 cycles), before the wordline drivers' change of the design review's DR30.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
 | checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | extracted |
-| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.94 | 3.10 | 3.10 | extracted |
-| calibration (cycles) | 40 | 18 | 18 | 22 | 18 | 20 | extracted |
-| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 5 | 3 | 4 | extracted |
-| code_sweep first pass | 1 to 6 (own row) | 2 | 3 | 4 | 1 | 3 | extracted |
+| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | extracted |
+| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | extracted |
+| calibration (cycles) | 40 | 18 | 18 | 20 | 18 | 20 | extracted |
+| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 4 | 3 | 4 | extracted |
+| code_sweep first pass | 1 to 6 (own row) | 2 | 3 | 3 | 2 | 3 | extracted |
 | Q held after reads (bits) | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
 | read current at 50 MHz (mA) | 1 | 0.215 | 0.187 | 0.247 | 0.185 | 0.196 | extracted |
 | retention after a sleep (bits) | 0 (own row, tt) | 0 | 0 | 0 | 0 | 0 | extracted |
-| read of 1 margin at SAE, column bench (mV) | 161 (own row, ss ff fs) | 303 | 276 | 319 | 273 | 270 | extracted |
-| column bench code |  | 3 | 4 | 5 | 3 | 4 | extracted |
+| read of 1 margin at SAE, column bench (mV) | 161 (own row, ss ff fs) | 304 | 276 | 320 | 273 | 270 | extracted |
+| column bench code |  | 3 | 4 | 4 | 3 | 4 | extracted |
 | column bench errors | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
 | replica to data RBL capacitance | 1.55 (own row) | 1.79 | 1.91 | 1.68 | 1.81 | 1.77 | extracted data RBL |
-| first against back-to-back SAE (ps) | 12 (own row) | 2.5 | 2.7 | 1.0 | 2.8 | 1.3 | schematic |
+| first against back-to-back SAE (ps) | 12 (own row) | 2.5 | 3.5 | 1.2 | 2.8 | 0.6 | schematic |
 | dummy flop reset lead (ps) | above 0 (own row) | 58 | 100 | 47 | 83 | 72 | schematic |
 | smallest delay step (ps) | above 0 (own row) | 80 | 95 | 71 | 68 | 111 | schematic |
 | hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | | schematic |
-| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.79 (1.95 V, 125 C) | | | extracted |
-| standby current, periphery alone (uA) | own row | | | 1.69 (1.95 V, 125 C) | | | schematic |
+| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.80 (1.95 V, 125 C) | | | extracted |
+| standby current, periphery alone (uA) | own row | | | 1.70 (1.95 V, 125 C) | | | schematic |
 | latch offset sigma, 30 samples (mV) | 12 (own row) | 39 (missed) | | | | | schematic |
+| model access against the transistor read (%) | 10 | 0.06 | | | | | model, extracted three columns |
+| model's calibrated code | 2 to 4 at tt (own row) | 3 | | | | | model |
+| model bit error probability at that code (log10) | -9 (own row) | -8.85 (missed) | | | | | model |
+| controller bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | | | | | RTL and routed netlist |
+| controller worst slack, slow and fast Liberty, 5 % derate (ns) | 0 | 0.59 and 0.14 | | | | | routed netlist |
 
-The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ff and fs, and not at ss (3 against 3+1) or sf (3 against 1+1): code_sweep reads all eight codes in one transient, and at sf its replica read of 0 at code 1 decided correctly with the RBL still 132 mV above VREF at SAE. The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
+The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ff, sf and fs, and not at ss (3 against 3+1): code_sweep reads all eight codes in one transient, and its marginal replica reads decide by small differences in the RBL's history. The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
 
-The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, and passes KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make drift` read every code calibrated at a supply and temperature extreme at the other three with no error (doc/drift.md), `make column-mc` read 90 mismatch samples at tt, ss and fs with no error (doc/column_mc.md), and `make crossings` ran every block bench at seven crossings of the specification's ranges (doc/crossings.md). At ff, 1.6 V and -40 C the crossings found calibration out of codes (replica first pass 7, so CAL_FAIL) and the first read's SAE 13.9 ps late; both stand in signoff/pending.
+The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner and then reads one column of the three-column extraction from the clock pin to Q at the model's code. At tt the transistor read gave 2.105 ns and the model 2.104 ns. `make model-sweep` on the same commit gave 0.06 to 0.90 % of access error at the five corners, and calibrated codes 3, 3, 4, 2 and 4 (tt, ss, ff, sf, fs), equal to the checker's but at sf (3). The model's bit error probability at the calibrated code is 10^-8.85 at tt and about 10^-5.9 at ss and fs, set by the read stacks' current mismatch (9.5 % sigma at tt) and the latch's offset; its own row asks for 10^-9 and stands in signoff/pending. doc/datasheet.md carries the curves.
+
+The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, and passes KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make drift` (on the circuits of 42e88fc) read every code calibrated at a supply and temperature extreme at the other three with no error (doc/drift.md), `make column-mc` read 90 mismatch samples at tt, ss and fs with no error (doc/column_mc.md, on 0b2f41d), and `make crossings` ran every block bench at seven crossings of the specification's ranges (doc/crossings.md). At ff, 1.6 V and -40 C the crossings found calibration out of codes, which the kit's weak ff model of a 4 to 5 um hvt pfet in the wordline drivers caused; the drivers are now split in two and calibrate to code 3 there. The first read's SAE there is still 13.7 ps late against the 12 ps row and stands in signoff/pending.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 
@@ -143,4 +150,4 @@ The whole-macro decks run the controller as logic, so the read current row does 
 
 A whole-macro run holds about 3,800 kit devices plus the drawn columns' parasitic capacitors, and about 1.1 us of transient: calibration, 16 writes, 16 back-to-back reads and, in the checkerboard run, a read, idle and write sequence that checks Q is held. Every run uses KLU, Gear and trtol=3, and one thread. ngspice lowers trtol to 1 in any deck with XSPICE devices, which every whole-macro deck has, so the configuration sets xtrtol=3 for those; before that a checker took about 22 minutes of CPU at tt alone.
 
-The `.ci/run` on a clean clone of eaaf2b9 took 32.5 minutes of wall time (1,947 s for `make test`) and 201 minutes of summed CPU (user and system time of all its processes), with seven runs side by side on 8 cores. Its longest runs were the checkerboard runs at 14.0 to 18.4 minutes of CPU each (sf the longest) and the inverse runs at 13.3 to 17.4 minutes; the ten together took 152 minutes, the column benches 12, the retention run 10 and code_sweep 9. An earlier clean-clone run of the same commit (22:22 to 22:53 UTC, with no lock beside the clone at its start) took 30.8 minutes of wall time and 186 minutes of summed CPU. The summed CPU therefore sits at the 200-minute budget, 186 minutes in one run and 201 in the other, and cpu_budget stays in signoff/pending until a run keeps clear of it.
+The `.ci/run` on a clean clone of 42e88fc took 30.5 minutes of wall time (1,826 s for `make test`) and 168 minutes of summed CPU (user and system time of all its processes, from /usr/bin/time), with seven runs side by side on 8 cores, against the 200-minute budget. The two checker decks set bypass=1 themselves (design review, DR31), which took about a fifth off each. From the times at which each run's deck and log were written, the checkerboard runs took 11.2 to 14.1 minutes each (sf the longest) and the inverse runs 10.1 to 12.3, 118 minutes for the ten; the column benches took 10, the retention run 9, code_sweep 8, the timing benches 5, the model bench 2.6 and the controller's flow 1.4 (72 s of user time). The two runs before bypass, of eaaf2b9, took 186 and 201 minutes of summed CPU.

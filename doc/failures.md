@@ -78,3 +78,12 @@ The whole-macro decks cost about 22 minutes of CPU each at tt, so CI's summed CP
 `make crossings` (doc/crossings.md) ran the block benches at pairings of process, supply and temperature that the five corners leave out. At ff, 1.6 V and -40 C code_sweep passed the replica only at code 7, so the controller would keep code 7 with no guard and raise CAL_FAIL, and the first read after an idle cycle fired SAE 13.9 ps after a back-to-back read (row sae_first_read, 12 ps). The decoder bench gave 351 ps of RWL rise there, against 121 to 242 ps at the other crossings.
 
 The cause is in the kit's models. An operating-point sweep of one hvt pfet (1.6 V on gate and drain, l = 0.15 um, widths 0.42 to 7 um) gives at -40 C 81 to 87 uA per um of width at tt and 61 to 70 at ss for every width, but at ff 88 to 110 up to 3 um, then 62 at 4 um and 38 at 5 um, and 90 again at 7 um. The same dip shows at 27 and 125 C (50 and 61 uA per um at 5 um). The read wordline drivers' 5 um pull-ups and the write drivers' 4 um ones sit in that bin, so at ff they were weaker than at ss. The standard-Vt pfet and the nfet show no such dip. scripts/row_decoder.py now builds each driver's pull-up from two equal devices (2.5 um and 2.0 um). At ff, 1.6 V and -40 C the RWL rise went from 351 to 160 ps and code_sweep's first pass from 7 to 2 (signoff sim of decoder and code_sweep on runs/crossings.toml, 2026-12-26).
+
+## Latch left half-decided at ss and sf in the model bench
+The model bench's latch deck sweeps the input against VREF to find where the drawn latch flips. At ss and sf its first cut failed to measure the decision: with the RBL falling just after SAE, the StrongARM stalled with one output part way down, and the fall of Q was never reached. The bench now counts only a clean 0 as a right read and bisects on that, which is how the SR latch after it behaves.
+
+## Reset tree padded with hold buffers in the controller's first flow run
+The first run of the stock OpenROAD flow on the controller put about 3 ns of hold buffers on RST_N, because the SDC left a removal check of the asynchronous reset against the clock. Only the release of RST_N is synchronised, so the SDC now drops the hold check from RST_N and keeps its recovery check (design review, DR33).
+
+## Controller outputs unknown under a reset held by an initialiser
+A first reset test held RST_N low from time 0 by a declaration initialiser. The RTL's clears run on negedge rst_n, which then never happens, so its outputs stayed X until the first clock edge, although the routed netlist's kit flops cleared on the level. The testbenches now drive RST_N from X to low, as a pin does at power-up (design review, DR32).
