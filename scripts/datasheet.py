@@ -2,13 +2,14 @@
 """Types the table of electrical characteristics into doc/datasheet.md from a signoff run's values.csv."""
 
 import argparse
-import csv
-import math
 import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import csv_records
+from csv_records import read_rows, require
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -160,34 +161,21 @@ def read_config(config):
 
 def read_values(path, rows):
     """Row name to {corner: [values]} from a signoff values.csv; every row in it must be a known row."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing, so there is no run to tabulate")
+    path, fields, records = read_rows(path, comments=False, hint=", so there is no run to tabulate")
+    require(path, fields, ["row", "where", "value", "unit"])
     units = {row.name: row.unit for row in rows}
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
-        for line, record in enumerate(reader, start=2):
-            if None in record or None in record.values():
-                raise ValueError(f"{path}:{line}: {len(reader.fieldnames)} fields expected")
-            name = record["row"]
-            if name not in units:
-                raise ValueError(f"{path}:{line}: row '{name}' is in no [[spec]] entry")
-            match = CORNER.match(record["where"] or "")
-            if not match:
-                raise ValueError(f"{path}:{line}: unparsed corner '{record['where']}'")
-            if record["unit"] != units[name]:
-                raise ValueError(f"{path}:{line}: {name} in '{record['unit']}', the row says '{units[name]}'")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}:{line}: {name} value '{record['value']}' is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}:{line}: {name} value is {value}")
-            values.setdefault(name, {}).setdefault(match[1], []).append(value)
+    for line, record in records:
+        name = record["row"]
+        if name not in units:
+            raise ValueError(f"{path}:{line}: row '{name}' is in no [[spec]] entry")
+        match = CORNER.match(record["where"] or "")
+        if not match:
+            raise ValueError(f"{path}:{line}: unparsed corner '{record['where']}'")
+        if record["unit"] != units[name]:
+            raise ValueError(f"{path}:{line}: {name} in '{record['unit']}', the row says '{units[name]}'")
+        value = csv_records.number(path, line, record["value"], f"{name} value")
+        values.setdefault(name, {}).setdefault(match[1], []).append(value)
     return values
 
 

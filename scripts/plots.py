@@ -2,12 +2,12 @@
 """Datasheet curves: access and code against corner, standby against temperature, error against code."""
 
 import argparse
-import csv
 import io
-import math
 import re
 import sys
 from pathlib import Path
+
+from csv_records import number, read_rows, require
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 CODES = range(8)
@@ -26,41 +26,6 @@ def pyplot():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     return plt
-
-
-def read_rows(path):
-    """(line number, row) pairs of a CSV, after any leading comment lines starting with #."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    skipped = 0
-    while skipped < len(lines) and lines[skipped].startswith("#"):
-        skipped += 1
-    if skipped == len(lines):
-        raise ValueError(f"{path}: no header")
-    reader = csv.DictReader(lines[skipped:])
-    records = [(skipped + 2 + index, record) for index, record in enumerate(reader)]
-    for line, record in records:
-        if None in record or None in record.values():
-            raise ValueError(f"{path}:{line}: {len(reader.fieldnames)} fields expected")
-    return path, reader.fieldnames or [], records
-
-
-def require(path, fields, needed):
-    missing = [name for name in needed if name not in fields]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-
-
-def number(path, line, text, name):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"{path}:{line}: {name} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{path}:{line}: {name} is {value}")
-    return value
 
 
 # access and code

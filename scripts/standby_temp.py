@@ -3,10 +3,11 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 from pathlib import Path
+
+from csv_records import number, read_rows, require
 
 ROW = "standby_leakage"
 WHERE = re.compile(r"^(?P<corner>[a-z]+) temp=(?P<temp>[-+0-9.eE]+) vdd=(?P<vdd>[-+0-9.eE]+)$")
@@ -15,36 +16,24 @@ COLUMNS = ["corner", "vdd_v", "temp_c", "i_standby_ua"]
 
 def read_sweep(path):
     """Map (corner, vdd, temp) to the standby current in uA from the sweep's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no values.csv, so the standby sweep has not run")
-
+    path, fields, records = read_rows(path, comments=False, hint=", so the standby sweep has not run")
+    require(path, fields, ["row", "where", "value", "unit"])
     points = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
-        for line, record in enumerate(reader, start=2):
-            if None in record or None in record.values():
-                raise ValueError(f"{path}:{line}: {len(reader.fieldnames)} fields expected")
-            if record["row"] != ROW:
-                continue
-            match = WHERE.match(record["where"] or "")
-            if not match:
-                raise ValueError(f"{path}:{line}: unparsed point '{record['where']}'")
-            if record["unit"] != "uA":
-                raise ValueError(f"{path}:{line}: unit '{record['unit']}', expected uA")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}:{line}: value '{record['value']}' is not a number") from None
-            if not math.isfinite(value) or value < 0:
-                raise ValueError(f"{path}:{line}: standby current {value} uA")
-            key = (match["corner"], float(match["vdd"]), float(match["temp"]))
-            if key in points:
-                raise ValueError(f"{path}:{line}: {key} appears twice")
-            points[key] = value
+    for line, record in records:
+        if record["row"] != ROW:
+            continue
+        match = WHERE.match(record["where"] or "")
+        if not match:
+            raise ValueError(f"{path}:{line}: unparsed point '{record['where']}'")
+        if record["unit"] != "uA":
+            raise ValueError(f"{path}:{line}: unit '{record['unit']}', expected uA")
+        value = number(path, line, record["value"], "value")
+        if value < 0:
+            raise ValueError(f"{path}:{line}: standby current {value} uA")
+        key = (match["corner"], float(match["vdd"]), float(match["temp"]))
+        if key in points:
+            raise ValueError(f"{path}:{line}: {key} appears twice")
+        points[key] = value
 
     if not points:
         raise ValueError(f"{path}: no {ROW} figure")

@@ -120,7 +120,7 @@ The drawn column comes from layout/canter_template.py. An alias table maps gener
 | flow/ | ctrl/: the controller's configuration and SDC for the stock OpenROAD flow, and the OpenSTA script of the ctrl_flow bench |
 | model/ | canter_model.py, the model of read timing and bit errors; model_bench.py, the bench that measures its parameters and the transistor read; model_sweep.py for `make model-sweep` |
 | benches/ | ngspice decks, the controller's Icarus testbenches (ctrl_bench.sv, ctrl_reset.sv) and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
-| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet |
+| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet, with csv_records.py, their shared checked CSV reader |
 | signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), the locked limits' copy and the pending list |
 | mc/ | column_mc.toml, the column mismatch run that is too long for CI |
 | runs/ | crossings.toml, the block benches at the crossings of the specification's ranges, outside CI |
