@@ -131,7 +131,7 @@ The drawn column comes from layout/canter_template.py. An alias table maps gener
 
 The controller has a self-checking testbench (benches/ctrl_bench.sv) that Icarus runs twice, on the RTL and on the routed netlist with the kit cells' functional models at one unit of delay a cell. Around the controller it models the replica column, a 16 x 16 array and the interface's select muxes, AND gates and code latches. The replica reads correctly from code N on, for N = 0 to 7 and for never, and a read below N goes wrong in row 0, in row 1 or in both. REP_Q follows 4 ns after the edge that launches a read and holds until the next one. For each case the bench checks CODE and CAL_FAIL, READY within 40 cycles, the settle time and the order of the calibration reads, and that the user's writes and reads (driven all through calibration) reach the array only after READY. It also drops RST_N between edges with the clock stopped at every cycle from release to DONE and checks that every output clears, and pulses RST_N during the search to check that calibration starts over. benches/ctrl_reset.sv holds RST_N low from power-up with no clock edge and counts outputs that are X or Z. Note that RST_N must go from unknown to low in these benches: held low by an initialiser it gives the RTL's edge-triggered clears no event, and the RTL outputs then stay X until a clock edge.
 
-`make ctrl-flow` takes rtl/canter_ctrl.sv through the stock OpenROAD flow (ORFS in FLOW_HOME with its Yosys and OpenROAD, sky130hd) with flow/ctrl/config.mk and flow/ctrl/constraint.sdc, and writes everything under build/ctrl_flow. It repairs at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate, a 50 MHz clock, REP_Q arriving up to 8 ns after the edge and 4 ns for the other ports. `make test` runs it before sign-off. The ctrl_flow bench reads its routing reports and times the routed design in OpenSTA with the extracted parasitics, one Liberty at a time. A run of `signoff sim` on each of the three benches at tt on this tree gave:
+`make ctrl-flow` takes rtl/canter_ctrl.sv through the stock OpenROAD flow (ORFS in FLOW_HOME with its Yosys and OpenROAD, sky130hd) with flow/ctrl/config.mk and flow/ctrl/constraint.sdc, and writes everything under build/ctrl_flow. It repairs at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5 % derate, a 50 MHz clock, REP_Q arriving up to 8 ns after the edge and 4 ns for the other ports. `make test` runs it before sign-off. The ctrl_flow bench reads its routing reports and times the routed design in OpenSTA with the extracted parasitics, one Liberty at a time. The three benches in the clean-clone CI of 42e88fc gave the failures, unknowns, violations, slack and power below (the later clean-clone CI runs gave the same). The cycles to READY and the size come from the logs of `signoff sim` runs of ctrl_bench and of the flow on the same RTL, which CI does not print.
 
 | figure | value |
 |---|---|
