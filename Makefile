@@ -14,7 +14,7 @@ DRIVER ?= build/rtl/canter_driver.so
 DRIVER_OBJ ?= build/rtl/canter_driver_obj
 DRIVER_CASES ?= $(CURDIR)/tests/cases
 
-GENERATED := spice/canter_row_decoder.sp spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp \
+GENERATED := spice/canter_row_decoder.sp spice/canter.sp spice/canter_column.sp spice/canter_replica_column.sp benches/checker_cells.sp \
 	benches/standby.sp benches/standby_periphery.sp benches/code_sweep.sp benches/other_columns.sp
 
 .PHONY: all rtl netlists check-netlists check-wire sim unit test lock clean retention-corners layout layout-png drift column-mc crossings

@@ -2,26 +2,10 @@
 
 .include benches/macro_bench.sp
 
-* Every cell starts with the opposite of what is written, so every first write flips it. The drawn
-* column names the storage node xcellN_q (the schematic xcellN.q), and signoff voids a run that
-* sets a node that does not exist, so a --schematic run of this deck fails.
-.param even={1.5*(1-inverse)} odd={1.5*inverse}
-.ic v(xdut.xcol0.xcell0_q)={even} v(xdut.xcol0.xcell1_q)={odd} v(xdut.xcol0.xcell2_q)={even} v(xdut.xcol0.xcell3_q)={odd} v(xdut.xcol0.xcell4_q)={even} v(xdut.xcol0.xcell5_q)={odd} v(xdut.xcol0.xcell6_q)={even} v(xdut.xcol0.xcell7_q)={odd} v(xdut.xcol0.xcell8_q)={even} v(xdut.xcol0.xcell9_q)={odd} v(xdut.xcol0.xcell10_q)={even} v(xdut.xcol0.xcell11_q)={odd} v(xdut.xcol0.xcell12_q)={even} v(xdut.xcol0.xcell13_q)={odd} v(xdut.xcol0.xcell14_q)={even} v(xdut.xcol0.xcell15_q)={odd}
-.ic v(xdut.xcol1.xcell0_q)={odd} v(xdut.xcol1.xcell1_q)={even} v(xdut.xcol1.xcell2_q)={odd} v(xdut.xcol1.xcell3_q)={even} v(xdut.xcol1.xcell4_q)={odd} v(xdut.xcol1.xcell5_q)={even} v(xdut.xcol1.xcell6_q)={odd} v(xdut.xcol1.xcell7_q)={even} v(xdut.xcol1.xcell8_q)={odd} v(xdut.xcol1.xcell9_q)={even} v(xdut.xcol1.xcell10_q)={odd} v(xdut.xcol1.xcell11_q)={even} v(xdut.xcol1.xcell12_q)={odd} v(xdut.xcol1.xcell13_q)={even} v(xdut.xcol1.xcell14_q)={odd} v(xdut.xcol1.xcell15_q)={even}
-.ic v(xdut.xcol2.xcell0_q)={even} v(xdut.xcol2.xcell1_q)={odd} v(xdut.xcol2.xcell2_q)={even} v(xdut.xcol2.xcell3_q)={odd} v(xdut.xcol2.xcell4_q)={even} v(xdut.xcol2.xcell5_q)={odd} v(xdut.xcol2.xcell6_q)={even} v(xdut.xcol2.xcell7_q)={odd} v(xdut.xcol2.xcell8_q)={even} v(xdut.xcol2.xcell9_q)={odd} v(xdut.xcol2.xcell10_q)={even} v(xdut.xcol2.xcell11_q)={odd} v(xdut.xcol2.xcell12_q)={even} v(xdut.xcol2.xcell13_q)={odd} v(xdut.xcol2.xcell14_q)={even} v(xdut.xcol2.xcell15_q)={odd}
-.ic v(xdut.xcol3.xcell0_q)={odd} v(xdut.xcol3.xcell1_q)={even} v(xdut.xcol3.xcell2_q)={odd} v(xdut.xcol3.xcell3_q)={even} v(xdut.xcol3.xcell4_q)={odd} v(xdut.xcol3.xcell5_q)={even} v(xdut.xcol3.xcell6_q)={odd} v(xdut.xcol3.xcell7_q)={even} v(xdut.xcol3.xcell8_q)={odd} v(xdut.xcol3.xcell9_q)={even} v(xdut.xcol3.xcell10_q)={odd} v(xdut.xcol3.xcell11_q)={even} v(xdut.xcol3.xcell12_q)={odd} v(xdut.xcol3.xcell13_q)={even} v(xdut.xcol3.xcell14_q)={odd} v(xdut.xcol3.xcell15_q)={even}
-.ic v(xdut.xcol4.xcell0_q)={even} v(xdut.xcol4.xcell1_q)={odd} v(xdut.xcol4.xcell2_q)={even} v(xdut.xcol4.xcell3_q)={odd} v(xdut.xcol4.xcell4_q)={even} v(xdut.xcol4.xcell5_q)={odd} v(xdut.xcol4.xcell6_q)={even} v(xdut.xcol4.xcell7_q)={odd} v(xdut.xcol4.xcell8_q)={even} v(xdut.xcol4.xcell9_q)={odd} v(xdut.xcol4.xcell10_q)={even} v(xdut.xcol4.xcell11_q)={odd} v(xdut.xcol4.xcell12_q)={even} v(xdut.xcol4.xcell13_q)={odd} v(xdut.xcol4.xcell14_q)={even} v(xdut.xcol4.xcell15_q)={odd}
-.ic v(xdut.xcol5.xcell0_q)={odd} v(xdut.xcol5.xcell1_q)={even} v(xdut.xcol5.xcell2_q)={odd} v(xdut.xcol5.xcell3_q)={even} v(xdut.xcol5.xcell4_q)={odd} v(xdut.xcol5.xcell5_q)={even} v(xdut.xcol5.xcell6_q)={odd} v(xdut.xcol5.xcell7_q)={even} v(xdut.xcol5.xcell8_q)={odd} v(xdut.xcol5.xcell9_q)={even} v(xdut.xcol5.xcell10_q)={odd} v(xdut.xcol5.xcell11_q)={even} v(xdut.xcol5.xcell12_q)={odd} v(xdut.xcol5.xcell13_q)={even} v(xdut.xcol5.xcell14_q)={odd} v(xdut.xcol5.xcell15_q)={even}
-.ic v(xdut.xcol6.xcell0_q)={even} v(xdut.xcol6.xcell1_q)={odd} v(xdut.xcol6.xcell2_q)={even} v(xdut.xcol6.xcell3_q)={odd} v(xdut.xcol6.xcell4_q)={even} v(xdut.xcol6.xcell5_q)={odd} v(xdut.xcol6.xcell6_q)={even} v(xdut.xcol6.xcell7_q)={odd} v(xdut.xcol6.xcell8_q)={even} v(xdut.xcol6.xcell9_q)={odd} v(xdut.xcol6.xcell10_q)={even} v(xdut.xcol6.xcell11_q)={odd} v(xdut.xcol6.xcell12_q)={even} v(xdut.xcol6.xcell13_q)={odd} v(xdut.xcol6.xcell14_q)={even} v(xdut.xcol6.xcell15_q)={odd}
-.ic v(xdut.xcol7.xcell0_q)={odd} v(xdut.xcol7.xcell1_q)={even} v(xdut.xcol7.xcell2_q)={odd} v(xdut.xcol7.xcell3_q)={even} v(xdut.xcol7.xcell4_q)={odd} v(xdut.xcol7.xcell5_q)={even} v(xdut.xcol7.xcell6_q)={odd} v(xdut.xcol7.xcell7_q)={even} v(xdut.xcol7.xcell8_q)={odd} v(xdut.xcol7.xcell9_q)={even} v(xdut.xcol7.xcell10_q)={odd} v(xdut.xcol7.xcell11_q)={even} v(xdut.xcol7.xcell12_q)={odd} v(xdut.xcol7.xcell13_q)={even} v(xdut.xcol7.xcell14_q)={odd} v(xdut.xcol7.xcell15_q)={even}
-.ic v(xdut.xcol8.xcell0_q)={even} v(xdut.xcol8.xcell1_q)={odd} v(xdut.xcol8.xcell2_q)={even} v(xdut.xcol8.xcell3_q)={odd} v(xdut.xcol8.xcell4_q)={even} v(xdut.xcol8.xcell5_q)={odd} v(xdut.xcol8.xcell6_q)={even} v(xdut.xcol8.xcell7_q)={odd} v(xdut.xcol8.xcell8_q)={even} v(xdut.xcol8.xcell9_q)={odd} v(xdut.xcol8.xcell10_q)={even} v(xdut.xcol8.xcell11_q)={odd} v(xdut.xcol8.xcell12_q)={even} v(xdut.xcol8.xcell13_q)={odd} v(xdut.xcol8.xcell14_q)={even} v(xdut.xcol8.xcell15_q)={odd}
-.ic v(xdut.xcol9.xcell0_q)={odd} v(xdut.xcol9.xcell1_q)={even} v(xdut.xcol9.xcell2_q)={odd} v(xdut.xcol9.xcell3_q)={even} v(xdut.xcol9.xcell4_q)={odd} v(xdut.xcol9.xcell5_q)={even} v(xdut.xcol9.xcell6_q)={odd} v(xdut.xcol9.xcell7_q)={even} v(xdut.xcol9.xcell8_q)={odd} v(xdut.xcol9.xcell9_q)={even} v(xdut.xcol9.xcell10_q)={odd} v(xdut.xcol9.xcell11_q)={even} v(xdut.xcol9.xcell12_q)={odd} v(xdut.xcol9.xcell13_q)={even} v(xdut.xcol9.xcell14_q)={odd} v(xdut.xcol9.xcell15_q)={even}
-.ic v(xdut.xcol10.xcell0_q)={even} v(xdut.xcol10.xcell1_q)={odd} v(xdut.xcol10.xcell2_q)={even} v(xdut.xcol10.xcell3_q)={odd} v(xdut.xcol10.xcell4_q)={even} v(xdut.xcol10.xcell5_q)={odd} v(xdut.xcol10.xcell6_q)={even} v(xdut.xcol10.xcell7_q)={odd} v(xdut.xcol10.xcell8_q)={even} v(xdut.xcol10.xcell9_q)={odd} v(xdut.xcol10.xcell10_q)={even} v(xdut.xcol10.xcell11_q)={odd} v(xdut.xcol10.xcell12_q)={even} v(xdut.xcol10.xcell13_q)={odd} v(xdut.xcol10.xcell14_q)={even} v(xdut.xcol10.xcell15_q)={odd}
-.ic v(xdut.xcol11.xcell0_q)={odd} v(xdut.xcol11.xcell1_q)={even} v(xdut.xcol11.xcell2_q)={odd} v(xdut.xcol11.xcell3_q)={even} v(xdut.xcol11.xcell4_q)={odd} v(xdut.xcol11.xcell5_q)={even} v(xdut.xcol11.xcell6_q)={odd} v(xdut.xcol11.xcell7_q)={even} v(xdut.xcol11.xcell8_q)={odd} v(xdut.xcol11.xcell9_q)={even} v(xdut.xcol11.xcell10_q)={odd} v(xdut.xcol11.xcell11_q)={even} v(xdut.xcol11.xcell12_q)={odd} v(xdut.xcol11.xcell13_q)={even} v(xdut.xcol11.xcell14_q)={odd} v(xdut.xcol11.xcell15_q)={even}
-.ic v(xdut.xcol12.xcell0_q)={even} v(xdut.xcol12.xcell1_q)={odd} v(xdut.xcol12.xcell2_q)={even} v(xdut.xcol12.xcell3_q)={odd} v(xdut.xcol12.xcell4_q)={even} v(xdut.xcol12.xcell5_q)={odd} v(xdut.xcol12.xcell6_q)={even} v(xdut.xcol12.xcell7_q)={odd} v(xdut.xcol12.xcell8_q)={even} v(xdut.xcol12.xcell9_q)={odd} v(xdut.xcol12.xcell10_q)={even} v(xdut.xcol12.xcell11_q)={odd} v(xdut.xcol12.xcell12_q)={even} v(xdut.xcol12.xcell13_q)={odd} v(xdut.xcol12.xcell14_q)={even} v(xdut.xcol12.xcell15_q)={odd}
-.ic v(xdut.xcol13.xcell0_q)={odd} v(xdut.xcol13.xcell1_q)={even} v(xdut.xcol13.xcell2_q)={odd} v(xdut.xcol13.xcell3_q)={even} v(xdut.xcol13.xcell4_q)={odd} v(xdut.xcol13.xcell5_q)={even} v(xdut.xcol13.xcell6_q)={odd} v(xdut.xcol13.xcell7_q)={even} v(xdut.xcol13.xcell8_q)={odd} v(xdut.xcol13.xcell9_q)={even} v(xdut.xcol13.xcell10_q)={odd} v(xdut.xcol13.xcell11_q)={even} v(xdut.xcol13.xcell12_q)={odd} v(xdut.xcol13.xcell13_q)={even} v(xdut.xcol13.xcell14_q)={odd} v(xdut.xcol13.xcell15_q)={even}
-.ic v(xdut.xcol14.xcell0_q)={even} v(xdut.xcol14.xcell1_q)={odd} v(xdut.xcol14.xcell2_q)={even} v(xdut.xcol14.xcell3_q)={odd} v(xdut.xcol14.xcell4_q)={even} v(xdut.xcol14.xcell5_q)={odd} v(xdut.xcol14.xcell6_q)={even} v(xdut.xcol14.xcell7_q)={odd} v(xdut.xcol14.xcell8_q)={even} v(xdut.xcol14.xcell9_q)={odd} v(xdut.xcol14.xcell10_q)={even} v(xdut.xcol14.xcell11_q)={odd} v(xdut.xcol14.xcell12_q)={even} v(xdut.xcol14.xcell13_q)={odd} v(xdut.xcol14.xcell14_q)={even} v(xdut.xcol14.xcell15_q)={odd}
-.ic v(xdut.xcol15.xcell0_q)={odd} v(xdut.xcol15.xcell1_q)={even} v(xdut.xcol15.xcell2_q)={odd} v(xdut.xcol15.xcell3_q)={even} v(xdut.xcol15.xcell4_q)={odd} v(xdut.xcol15.xcell5_q)={even} v(xdut.xcol15.xcell6_q)={odd} v(xdut.xcol15.xcell7_q)={even} v(xdut.xcol15.xcell8_q)={odd} v(xdut.xcol15.xcell9_q)={even} v(xdut.xcol15.xcell10_q)={odd} v(xdut.xcol15.xcell11_q)={even} v(xdut.xcol15.xcell12_q)={odd} v(xdut.xcol15.xcell13_q)={even} v(xdut.xcol15.xcell14_q)={odd} v(xdut.xcol15.xcell15_q)={even}
+* Every cell starts with the opposite of what is written, so every first write flips it. The
+* generated sources push 1 mA into the cells that start at 1 and out of those at 0 until 0.2 ns.
+.param force_even={1m*(1-2*inverse)} force_odd={-force_even}
+.include benches/checker_cells.sp
 
 * The run stops once the driver is done. The end time only bounds a macro that never calibrates:
 * 40 cycles of calibration, the 38 accesses and some margin. Steps up to 2 ns in quiet phases.

@@ -179,6 +179,10 @@ cwwl15 wwl15 0 115f
 
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0
 .save v(clk) v(xdut.ck) v(xdut.ckd) v(xdut.path0) v(xdec.pa0) v(xdec.pb0) v(preb) v(wlen_r) v(wlen_w) v(dly_in) v(sae) v(rwl0) v(rwl5) v(rwl10) v(rwl15) v(wwl5) v(wwl15) v(awake)
+* The row compares SAE times a few ps apart. At trtol=3 the steps on the 50 ps edges left up to
+* 14 ps of difference between reads that a 5 ps step puts within 0.4 ps (ff, 1.6 V, -40 C), so
+* this deck keeps the truncation error tighter at trtol=1, for about 1.5 times the CPU.
+.options trtol=1
 .tran 50p 175n
 
 * recovery lead: RESET_B (CK) released ahead of the dummy flop's clock, second edge

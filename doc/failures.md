@@ -87,3 +87,9 @@ The first run of the stock OpenROAD flow on the controller put about 3 ns of hol
 
 ## Controller outputs unknown under a reset held by an initialiser
 A first reset test held RST_N low from time 0 by a declaration initialiser. The RTL's clears run on negedge rst_n, which then never happens, so its outputs stayed X until the first clock edge, although the routed netlist's kit flops cleared on the level. The testbenches now drive RST_N from X to low, as a pin does at power-up (design review, DR32).
+
+## First read's SAE late at fast, cold and low supply
+At ff, 1.6 V and -40 C the timing bench gave 13.7 ps between the SAE of the first read after an idle cycle and a back-to-back read (row sae_first_read, 12 ps). Probes of every node from CK to SAE showed the difference spread over the whole chain in steps of a few ps, and it moved to 10.9 ps when only the saved nodes changed. Run again with the step held to 10 ps and 5 ps, the four reads' SAE times agreed within 0.4 ps. The deck's steps of up to 50 ps over edges of about the same length, at trtol=3, had left the error. The timing deck now sets trtol=1, which puts the four reads within 2.2 ps at that crossing for about 1.5 times the CPU (signoff sim of timing on runs/crossings.toml at ff_cold_low, 2026-12-26).
+
+## Initial cell states cost a minute of every whole-macro run
+A 250 ns piece of the checker with `rusage` (tt, 2026-12-26) spent 61 s of its 212 s of analysis in the 63 iterations of the operating point, and a deck without the 256 `.ic` lines found its operating point in under 2 s. ngspice clears the matrix row of every node that has an `.ic` or a `.nodeset` at each iteration of the operating point, and it finds the row's elements by looking up every node of the circuit, so the cost grows with the number of such nodes times the size of the circuit (16 `.ic` nodes took 5 s, and `.nodeset` cost the same as `.ic`). The checker and standby decks now set the cells with 1 mA forcing sources, released 0.2 ns into the run, which is far more than any cell device carries at any corner. The checker's operating point then takes about 2 s.
