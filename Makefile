@@ -164,13 +164,14 @@ $(CTRL_RESULTS)/6_final.odb: rtl/canter_ctrl.sv flow/ctrl/config.mk flow/ctrl/co
 ctrl-bench: ctrl-flow
 	$(SIGNOFF) sim $(CONFIG) ctrl_bench --corner tt --out build/ctrl_bench
 
-# The read model at the five corners, outside CI (about 2.5 CPU minutes a corner, two at a time); prints
-# the error probability against code beside the checker's code and writes doc/model_sweep.csv. A missed
-# row does not stop it, but a corner whose bench gave no result does.
+# The read model at the five corners, outside CI (about CPU_MINUTES CPU minutes a corner, two at a time);
+# prints the error probability against code beside the checker's code and the share of failing dies, and
+# writes doc/model_sweep.csv and doc/model_die.csv. A missed row does not stop it, but a corner whose
+# bench gave no result does.
 MODEL_SWEEP := build/model_sweep
 
 .PHONY: model-sweep
 model-sweep: layout
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs -j 2 --out $(MODEL_SWEEP)
-	$(PYTHON) model/model_sweep.py $(MODEL_SWEEP)/spec/model --out doc/model_sweep.csv \
+	$(PYTHON) model/model_sweep.py $(MODEL_SWEEP)/spec/model --out doc/model_sweep.csv --die-out doc/model_die.csv \
 		--made-by "make model-sweep on commit $$(git describe --always --dirty): signoff sim $(CONFIG) model at tt, ss, ff, sf and fs"

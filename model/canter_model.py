@@ -17,10 +17,11 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import curve_fit
-from scipy.stats import norm
+from scipy.stats import chi2, norm
 
 CODES = 8
 ROWS = 16
+BITS = 256
 
 # A replica read counts as right once it is more likely right than wrong. On a die whose replica
 # latch has no offset this is a positive margin, which is what the checker's nominal macro sees.
@@ -52,6 +53,7 @@ class Bitline:
     data_boost: float
     replica_boost: float
     current_sigma: float
+    current_samples: int
     data_unselected: int
     replica_unselected: int
 
@@ -61,12 +63,16 @@ class Latch:
     aperture_data: float
     aperture_replica: float
     threshold: float
+    replica_threshold: float
     kick_charge: float
     read0_fit: tuple
     read1_fit: tuple
     q_fall: float
     q_rise: float
     offset_sigma: float
+    offset_samples: int
+    replica_offset_sigma: float
+    replica_offset_samples: int
     noise_sigma: float
     reference_noise: float
 
@@ -83,11 +89,13 @@ class Inputs:
 
 @dataclass(frozen=True)
 class Side:
-    """One column's reads at every code: margins at the comparison and log10 error probabilities."""
+    """One column's reads at every code: margins at the comparison, log10 error probabilities, and the
+    swing of a read of 0 from VDD, which a read stack's current mismatch scales."""
     read0_margin: np.ndarray
     read1_margin: np.ndarray
     log10_error0: np.ndarray
     log10_error1: np.ndarray
+    swing: np.ndarray = None
 
     @property
     def log10_error(self):
@@ -117,6 +125,13 @@ def _number(record, key, where, positive=True):
     if not math.isfinite(value) or (positive and value <= 0):
         raise ValueError(f"{where}: {key} = {value} out of range")
     return value
+
+
+def _count(record, key, where, least=2):
+    value = _number(record, key, where)
+    if value != int(value) or value < least:
+        raise ValueError(f"{where}: {key} = {value} is not a count of {least} or more")
+    return int(value)
 
 
 def _series(record, key, where, length=None, positive=False):
@@ -181,18 +196,23 @@ def read_inputs(record):
             data_boost=_number(bitline, "data_boost", "bitline", positive=False),
             replica_boost=_number(bitline, "replica_boost", "bitline", positive=False),
             current_sigma=_number(bitline, "current_sigma", "bitline"),
+            current_samples=_count(bitline, "current_samples", "bitline"),
             data_unselected=int(_number(bitline, "data_unselected", "bitline")),
             replica_unselected=int(_number(bitline, "replica_unselected", "bitline"))),
         latch=Latch(
             aperture_data=_number(latch, "aperture_data", "latch", positive=False),
             aperture_replica=_number(latch, "aperture_replica", "latch", positive=False),
             threshold=_number(latch, "threshold", "latch", positive=False),
+            replica_threshold=_number(latch, "replica_threshold", "latch", positive=False),
             kick_charge=_number(latch, "kick_charge", "latch", positive=False),
             read0_fit=decision_fit(*_points(latch, "read0")),
             read1_fit=decision_fit(*_points(latch, "read1")),
             q_fall=_number(latch, "q_fall", "latch"),
             q_rise=_number(latch, "q_rise", "latch"),
             offset_sigma=_number(latch, "offset_sigma", "latch"),
+            offset_samples=_count(latch, "offset_samples", "latch"),
+            replica_offset_sigma=_number(latch, "replica_offset_sigma", "latch"),
+            replica_offset_samples=_count(latch, "replica_offset_samples", "latch"),
             noise_sigma=_number(latch, "noise_sigma", "latch"),
             reference_noise=_number(latch, "reference_noise", "latch", positive=False)))
     if volts[-1] < vdd * 0.999 or volts[0] > vref:
@@ -358,28 +378,30 @@ def worst_log10(first, second):
 def column_reads(inputs, column):
     """Margins and error probabilities of a read of 0 and of 1 at every code, data column or replica.
 
-    The latch compares at t_sae + aperture against VREF + V_th, V_th being the drawn latch's own
-    offset: a read of 0 has the margin VREF + V_th - V_RBL, a read of 1 VDD + boost - droop - VREF - V_th."""
+    The latch compares at t_sae + aperture against VREF + V_th, V_th being that column's latch's own
+    threshold (the drawn data latch, or the replica's latch): a read of 0 has the margin
+    VREF + V_th - V_RBL, a read of 1 VDD + boost - droop - VREF - V_th."""
     timing, bitline, latch, vdd = inputs.timing, inputs.bitline, inputs.latch, inputs.vdd
     aperture = latch.aperture_data if column == "data" else latch.aperture_replica
     boost = bitline.data_boost if column == "data" else bitline.replica_boost
+    threshold = inputs.vref + (latch.threshold if column == "data" else latch.replica_threshold)
     last = sae_time(timing, CODES - 1) + max(aperture, 0.0)
     own = discharge(inputs, column, last)
     neighbour = discharge(inputs, "data", last)
-    margins0, margins1, errors0, errors1 = [], [], [], []
+    margins0, margins1, errors0, errors1, swings = [], [], [], [], []
     for code in range(CODES):
         compare = sae_time(timing, code) + aperture
         level = own(compare)
         fall = vdd + bitline.data_boost - neighbour(compare)
         elapsed = compare - wordline_time(timing)
-        threshold = inputs.vref + latch.threshold
         margin0 = threshold - level
         margin1 = vdd + boost - droop(bitline, column, elapsed, latch.kick_charge, fall, vdd) - threshold
         margins0.append(margin0)
         margins1.append(margin1)
+        swings.append(max(vdd - level, 0.0))
         errors0.append(log10_error(margin0, sense_sigma(latch, max(vdd - level, 0.0), bitline.current_sigma)))
         errors1.append(log10_error(margin1, sense_sigma(latch, 0.0, 0.0)))
-    return Side(np.array(margins0), np.array(margins1), np.array(errors0), np.array(errors1))
+    return Side(np.array(margins0), np.array(margins1), np.array(errors0), np.array(errors1), np.array(swings))
 
 
 def calibration(replica, threshold=READS_RIGHT):
@@ -409,3 +431,130 @@ def predict(inputs):
     sae = np.array([sae_time(inputs.timing, c) for c in range(CODES)])
     access = np.array([access_time(inputs, data, c) for c in range(CODES)])
     return Prediction(sae, data, replica, access, first_pass, code, cal_fail)
+
+
+# a die
+
+@dataclass(frozen=True)
+class Sigmas:
+    """The mismatch spreads of a die: a read stack's relative current sigma (data and replica cells
+    share the stack), the data latch's offset sigma and the replica latch's."""
+    current: float
+    offset: float
+    replica_offset: float
+
+
+@dataclass(frozen=True)
+class Die:
+    """The share of dies with a bit that reads wrong, its band from the sample counts, and what
+    makes it up at the point sigmas."""
+    fail: float
+    fail_low: float
+    fail_high: float
+    code_chances: np.ndarray
+    cal_fail: float
+    fail_at_code: np.ndarray
+    confidence: float
+    bands: dict
+
+
+def sigmas_of(inputs):
+    return Sigmas(inputs.bitline.current_sigma, inputs.latch.offset_sigma, inputs.latch.replica_offset_sigma)
+
+
+def sigma_band(sigma, samples, confidence):
+    """Two-sided chi-square band on a sigma estimated from n samples:
+    sigma * sqrt((n - 1) / chi2(1 - a/2, n - 1)) to sigma * sqrt((n - 1) / chi2(a/2, n - 1)), a = 1 - confidence."""
+    if not (sigma > 0 and samples >= 2 and 0 < confidence < 1):
+        raise ValueError(f"no band for sigma {sigma} from {samples} samples at {confidence}")
+    tail = (1 - confidence) / 2
+    free = samples - 1
+    return sigma * math.sqrt(free / chi2.ppf(1 - tail, free)), sigma * math.sqrt(free / chi2.ppf(tail, free))
+
+
+def code_chances(replica, current_sigma, offset_sigma, steps=4001):
+    """Probability of each CODE that calibration leaves on a die, and of CAL_FAIL, from the replica's own
+    fixed mismatch: its row-0 read stack's current off by a share d and its latch's threshold off by o.
+
+    A replica read of 0 at code c then has the margin m0 + d * swing + o and a read of 1 the margin m1 - o.
+    With the mismatch fixed, a read is more likely right than wrong exactly when its margin is positive, so
+    the first passing code is a function of (d, o). For each o the reads of 0 that pass by code c are
+    those with d above the lowest of their bounds, which gives P(first pass <= c | o) in closed form; o is
+    integrated on a grid. Returns (P(CODE = 0..7), P(CAL_FAIL))."""
+    if not (current_sigma > 0 and offset_sigma > 0):
+        raise ValueError("replica spreads must be positive")
+    margin0, margin1 = np.asarray(replica.read0_margin, float), np.asarray(replica.read1_margin, float)
+    swing = np.asarray(replica.swing, float)
+    if not (margin0.size == margin1.size == swing.size == CODES) or not np.all(np.isfinite(margin0 + margin1 + swing)):
+        raise ValueError("the replica's margins or swings are missing")
+    offsets = np.linspace(-9.0, 9.0, steps) * offset_sigma
+    weights = norm.pdf(offsets / offset_sigma)
+    weights /= weights.sum()
+
+    bound = np.full((steps, CODES), np.inf)
+    for code in range(CODES):
+        reads_one = margin1[code] - offsets > 0
+        level = margin0[code] + offsets
+        if swing[code] > 0:
+            need = -level / swing[code]
+        else:
+            need = np.where(level > 0, -np.inf, np.inf)
+        bound[:, code] = np.where(reads_one, need, np.inf)
+    lowest = np.minimum.accumulate(bound, axis=1)
+    passed = norm.sf(lowest / current_sigma)
+    first = np.diff(np.concatenate([np.zeros((steps, 1)), passed], axis=1), axis=1)
+    first_pass = weights @ first
+
+    # the controller's rule: CODE = first pass + 1; a first pass at 7, or none, is CAL_FAIL
+    chances = np.zeros(CODES)
+    chances[1:] = first_pass[:CODES - 1]
+    cal_fail = float(first_pass[CODES - 1] + weights @ (1.0 - passed[:, -1]))
+    return chances, max(cal_fail, 0.0)
+
+
+def bit_failure(margin0, swing, margin1, offset_sigma, noise_sigma, current_sigma):
+    """Probability that a data bit reads wrong at one code: its read of 0 or its read of 1. Both depend on
+    the same latch offset with opposite signs, so the two events hardly overlap and the sum is their union
+    within the overlap."""
+    spread0 = math.sqrt(offset_sigma ** 2 + noise_sigma ** 2 + (current_sigma * swing) ** 2)
+    spread1 = math.sqrt(offset_sigma ** 2 + noise_sigma ** 2)
+    return min(float(norm.sf(margin0 / spread0) + norm.sf(margin1 / spread1)), 1.0)
+
+
+def any_bit(probability, bits=BITS):
+    """Probability that one or more of n independent bits fails: 1 - (1 - p)^n, without rounding off small p."""
+    if not 0 <= probability <= 1:
+        raise ValueError(f"{probability} is not a probability")
+    if probability == 1:
+        return 1.0
+    return float(-math.expm1(bits * math.log1p(-probability)))
+
+
+def die_failure(inputs, data, replica, sigmas, bits=BITS):
+    """Share of dies with a bit that reads wrong, for given mismatch sigmas: sum over the calibrated code c
+    of P(CODE = c) * P(one of the bits fails at c), plus P(CAL_FAIL).
+
+    A mismatch error is fixed on a die, so a die either has such a bit or not. Bits are taken as
+    independent given the code; the 16 bits of a column share its latch, which makes failures cluster,
+    so the independent figure is the higher one. Returns (share, P(CODE), P(CAL_FAIL), share at each code)."""
+    latch = inputs.latch
+    noise = math.sqrt(latch.noise_sigma ** 2 + latch.reference_noise ** 2)
+    chances, cal_fail = code_chances(replica, sigmas.current, sigmas.replica_offset)
+    at_code = np.array([any_bit(bit_failure(data.read0_margin[code], data.swing[code], data.read1_margin[code],
+                                            sigmas.offset, noise, sigmas.current), bits) for code in range(CODES)])
+    return min(float(chances @ at_code + cal_fail), 1.0), chances, cal_fail, at_code
+
+
+def die(inputs, data, replica, confidence=0.9, bits=BITS):
+    """The die figure at the point sigmas, and its band: every sigma at the ends of its chi-square band and
+    the die figure's lowest and highest over those ends. The three sigmas come from independent samples,
+    so each band is taken at confidence^(1/3) and all three hold together with the confidence asked."""
+    point = sigmas_of(inputs)
+    each = confidence ** (1.0 / 3.0)
+    bands = {"current": sigma_band(point.current, inputs.bitline.current_samples, each),
+             "offset": sigma_band(point.offset, inputs.latch.offset_samples, each),
+             "replica_offset": sigma_band(point.replica_offset, inputs.latch.replica_offset_samples, each)}
+    fail, chances, cal_fail, at_code = die_failure(inputs, data, replica, point, bits)
+    ends = [die_failure(inputs, data, replica, Sigmas(current, offset, replica_offset), bits)[0]
+            for current in bands["current"] for offset in bands["offset"] for replica_offset in bands["replica_offset"]]
+    return Die(fail, min(ends + [fail]), max(ends + [fail]), chances, cal_fail, at_code, confidence, bands)

@@ -23,10 +23,17 @@ PROJECT_CELLS = ["canter_timing", "canter_delay_line", "canter_row_decoder", "ca
                  "canter_sense_latch", "canter_precharge", "canter_cell_replica", "canter_replica_column"]
 THREE = "canter_column3"
 LATCH = "canter_latch_drawn"
+REPLICA = "canter_replica_column"
+REPLICA_LATCH = "canter_latch_replica"
 ROWS = model.ROWS
 MIDDLE = 1
 MACRO_COLUMNS = 16
-SAMPLES = 30
+# Mismatch samples. The stacks cost an operating point, so they are many. The latches go ten to a
+# deck: every latch in a transient adds its own regeneration to the time steps of all the others,
+# so one deck of 40 took four times the CPU of two decks of 20 (80 against 20 s at tt).
+STACKS = 400
+LATCHES = 60
+GROUP = 10
 BOLTZMANN = 1.380649e-23
 
 # cells holding 0 beside a read of 1: the data column's other 15 rows, the replica's 8 even rows
@@ -58,6 +65,10 @@ class Bench:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise Failure(f"{path} is missing")
+        seed = re.search(r"^\.option\b.*\bseed=(\d+)", self.header.read_text(), re.M | re.I)
+        if not seed:
+            raise Failure(f"{self.header} sets no seed")
+        self.seed = int(seed.group(1))
         self.netlist_text = self.netlist.read_text()
         self.column = spice.subcircuit(self.netlist_text, THREE)
         if not any(line[0] in "cC" for line in self.column):
@@ -67,7 +78,10 @@ class Bench:
         self.subcircuits[LATCH] = spice.excerpt(
             self.column, f"xcol{MIDDLE}_xsa_", {"SAE": "SAE", f"xcol{MIDDLE}_rbl": "RBL", "VREF": "VREF",
                                                  f"Q{MIDDLE}": "Q", "VDD": "VDD", "VSS": "VSS"}, LATCH, owned=(f"Q{MIDDLE}",))
+        self.subcircuits[REPLICA_LATCH], self.replica_source = replica_latch(
+            self.netlist_text, (ROOT / "spice" / f"{REPLICA}.sp").read_text(), str(self.netlist))
         self.log = open(self.folder / "model_bench.log", "w")
+        self.note(f"replica latch: {self.replica_source}")
 
     # netlists
 
@@ -136,9 +150,17 @@ class Bench:
 
     # running
 
-    def run(self, name, body, mismatch=False, sparse=False):
-        """Write a deck around body, simulate it, and return ngspice's output; any error fails the bench."""
-        lines = [f"* Canter model bench: {name}", f".include {self.header}"]
+    def run(self, name, body, mismatch=False, sparse=False, stream=0):
+        """Write a deck around body, simulate it, and return ngspice's output; any error fails the bench.
+
+        Every deck of the header draws the same random numbers, so two mismatch decks of the same
+        devices would repeat each other's samples. A mismatch deck therefore takes a seed of its own,
+        1000 times the header's plus its stream number; ngspice keeps the first seed it reads, so
+        that line goes ahead of the header."""
+        lines = [f"* Canter model bench: {name}"]
+        if mismatch:
+            lines.append(f".option seed={1000 * self.seed + stream}")
+        lines.append(f".include {self.header}")
         if mismatch:
             # the header switches mismatch off outside sampled runs; its seed keeps the draw fixed
             lines.append(".param MC_MM_SWITCH=1")
@@ -428,33 +450,64 @@ class Bench:
                           f"the low end, {printed['ends_high']:.0f} of {count} at the high end)")
         return [printed[name] for name in names]
 
-    def mismatch_deck(self, vref, rise):
-        """Read-current and offset spread over 30 mismatch samples each: replica read stacks at the
-        middle of the swing, and latches with stiff inputs so that the offset is the latch's own."""
-        vdd, at = self.vdd, 0.5e-9
-        body = [f"vsup vdd 0 {vdd}", f"vmid mid 0 {(vdd + vref) / 2}", f"vref_in vref 0 {vref}",
-                self.sae_source("vsae", "sae", at, rise)]
-        for index in range(SAMPLES):
-            body += [f"vm{index} mid st{index} 0", f"xst{index} vdd st{index} vdd vdd 0 canter_cell_replica",
-                     f"vr{index} rl{index} 0 dc {vref}", f"xsa{index} sae rl{index} vref q{index} vdd 0 {LATCH}"]
-        body += [".ic " + " ".join(f"v(q{index})=0" for index in range(SAMPLES))]
+    def stack_deck(self, vref):
+        """Read-current spread over many mismatch samples of the read stack (the data cell's and the
+        replica's devices), each at the middle of the swing with RWL at VDD."""
+        vdd = self.vdd
+        body = [f"vsup vdd 0 {vdd}", f"vmid mid 0 {(vdd + vref) / 2}"]
+        for index in range(STACKS):
+            body += [f"vm{index} mid st{index} 0", f"xst{index} vdd st{index} vdd vdd 0 canter_cell_replica"]
         body += [".control", "set num_threads=1", "op"]
-        body += [f"let stack_{index} = i(vm{index})" for index in range(SAMPLES)]
-        body += ["print " + " ".join(f"stack_{index}" for index in range(SAMPLES))]
-        body += self.bisection([f"vr{index}" for index in range(SAMPLES)], [vref] * SAMPLES, 0.3,
-                               [f"q{index}" for index in range(SAMPLES)], 1.9e-9, "2n")
-        body += [f"let offset_{index} = flip[{index}]" for index in range(SAMPLES)]
-        body += ["print " + " ".join(f"offset_{index}" for index in range(SAMPLES)), ".endc"]
-        output = self.run("mismatch", "\n".join(body), mismatch=True)
-        stacks = list(spice.values(output, [f"stack_{index}" for index in range(SAMPLES)]).values())
-        offsets = self.flips(output, [f"offset_{index}" for index in range(SAMPLES)], SAMPLES)
+        body += [f"let stack_{index} = i(vm{index})" for index in range(STACKS)]
+        names = [f"stack_{index}" for index in range(STACKS)]
+        body += ["print " + " ".join(names[index:index + 40]) for index in range(0, STACKS, 40)]
+        body += [".endc"]
+        output = self.run("stacks", "\n".join(body), mismatch=True, stream=1)
+        stacks = list(spice.values(output, names).values())
         if min(stacks) <= 0:
-            raise Failure("mismatch: a read stack sinks no current")
-        if np.std(stacks) == 0 or np.std(offsets) == 0:
-            raise Failure("mismatch: the samples do not differ, so mismatch was off")
-        return {"current_sigma": float(np.std(stacks, ddof=1) / np.mean(stacks)),
-                "offset_sigma": float(np.std(offsets, ddof=1)), "offset_mean": float(np.mean(offsets)),
+            raise Failure("stacks: a read stack sinks no current")
+        if np.std(stacks) == 0:
+            raise Failure("stacks: the samples do not differ, so mismatch was off")
+        return {"current_sigma": float(np.std(stacks, ddof=1) / np.mean(stacks)), "current_samples": STACKS,
                 "current_mean": float(np.mean(stacks))}
+
+    def offset_deck(self, vref, rise, latch, stream):
+        """Offsets of GROUP mismatch samples of one latch, with stiff inputs so that the offset is the
+        latch's own."""
+        vdd, at = self.vdd, 0.5e-9
+        body = [f"vsup vdd 0 {vdd}", f"vref_in vref 0 {vref}", self.sae_source("vsae", "sae", at, rise)]
+        for index in range(GROUP):
+            body += [f"vr{index} rl{index} 0 dc {vref}", f"xsa{index} sae rl{index} vref q{index} vdd 0 {latch}"]
+        body += [".ic " + " ".join(f"v(q{index})=0" for index in range(GROUP))]
+        body += [".control", "set num_threads=1"]
+        body += self.bisection([f"vr{index}" for index in range(GROUP)], [vref] * GROUP, 0.3,
+                               [f"q{index}" for index in range(GROUP)], 1.9e-9, "2n")
+        names = [f"offset_{index}" for index in range(GROUP)]
+        body += [f"let {name} = flip[{index}]" for index, name in enumerate(names)]
+        body += ["print " + " ".join(names), ".endc"]
+        output = self.run(f"offsets{stream}", "\n".join(body), mismatch=True, stream=stream)
+        return self.flips(output, names, GROUP)
+
+    def mismatch_deck(self, vref, rise):
+        """Offset spread of the drawn data latch and of the replica's latch over LATCHES mismatch samples
+        each, GROUP to a deck."""
+        if LATCHES % GROUP:
+            raise Failure(f"{LATCHES} latch samples do not fill decks of {GROUP}")
+        offsets, stream = {LATCH: [], REPLICA_LATCH: []}, 2
+        for latch in offsets:
+            for _ in range(LATCHES // GROUP):
+                offsets[latch].append(self.offset_deck(vref, rise, latch, stream))
+                stream += 1
+        groups = [tuple(group) for groups in offsets.values() for group in groups]
+        if len(set(groups)) != len(groups):
+            raise Failure("mismatch: two decks drew the same samples")
+        data = [value for group in offsets[LATCH] for value in group]
+        replica = [value for group in offsets[REPLICA_LATCH] for value in group]
+        if np.std(data) == 0 or np.std(replica) == 0:
+            raise Failure("mismatch: the samples do not differ, so mismatch was off")
+        return {"offset_sigma": float(np.std(data, ddof=1)), "offset_mean": float(np.mean(data)),
+                "replica_offset_sigma": float(np.std(replica, ddof=1)), "replica_offset_mean": float(np.mean(replica)),
+                "offset_samples": len(data), "replica_offset_samples": len(replica)}
 
     def ramp(self, source, node):
         """A PWL source for an RBL that falls at a read's slope; shift() places it before each run."""
@@ -476,12 +529,18 @@ class Bench:
         vdd, half, at, stop = self.vdd, self.vdd / 2, 1e-9, "5.5n"
         body = [f"vsup vdd 0 {vdd}", f"vref_in vref 0 {vref}", self.sae_source("vsae", "sae", at, rise)]
 
-        # aperture: a still RBL and two falling ones
+        # Thresholds and apertures: each latch on a still RBL and on one falling at its column's
+        # slope, the data latch driving a Q buffer into the pin load, the replica's latch the
+        # controller's input buffer as in the replica column.
         data, replica = (vref, slopes["data"], at), (vref, slopes["replica"], at)
-        body += [f"vhold0 rap0 0 dc {vref}", self.ramp("vhold1", "rap1"), self.ramp("vhold2", "rap2")]
-        for index in range(3):
+        body += [f"vhold0 rap0 0 dc {vref}", self.ramp("vhold1", "rap1"), self.ramp("vhold2", "rap2"),
+                 f"vhold3 rap3 0 dc {vref}"]
+        for index in range(2):
             body += [f"xap{index} sae rap{index} vref qap{index} vdd 0 {LATCH}",
                      f"xbap{index} qap{index} 0 0 vdd vdd qoap{index} sky130_fd_sc_hd__buf_2", f"cap{index} qoap{index} 0 {pin}"]
+        for index in range(2, 4):
+            body += [f"xap{index} sae rap{index} vref qap{index} vdd 0 {REPLICA_LATCH}",
+                     f"xbap{index} qap{index} 0 0 vdd vdd qoap{index} sky130_fd_sc_hd__buf_1"]
 
         # decisions: reads of 0 on a falling RBL, reads of 1 on a still one
         for index, (margin, high) in enumerate(zip(ZERO_MARGINS, ONE_MARGINS)):
@@ -495,16 +554,17 @@ class Bench:
         # kick on a floating RBL of the data column's capacitance
         body += ["rkick vdd rkick 1meg", f"ckick rkick 0 {cap}", f"xkick sae rkick vref qkick vdd 0 {LATCH}"]
         count = len(ZERO_MARGINS)
-        body += [".ic " + " ".join([f"v(qap{index})=0" for index in range(3)] + [f"v(qz{index})={vdd}" for index in range(count)]
+        body += [".ic " + " ".join([f"v(qap{index})=0" for index in range(4)] + [f"v(qz{index})={vdd}" for index in range(count)]
                                    + [f"v(qo{index})=0" for index in range(count)] + ["v(qkick)=0"])]
         body += [".control", "set num_threads=1"]
         # a span past VDD - VREF, since the slow corners compare long after SAE
-        body += self.bisection(["vhold0", "vhold1", "vhold2"], [vref, data, replica], 1.2,
-                               ["qap0", "qap1", "qap2"], 5.4e-9, stop, steps=11)
+        body += self.bisection(["vhold0", "vhold1", "vhold2", "vhold3"], [vref, data, replica, vref], 1.2,
+                               ["qap0", "qap1", "qap2", "qap3"], 5.4e-9, stop, steps=11)
         body += ["let flip_still = flip[0]", "let flip_data = flip[1]", "let flip_replica = flip[2]",
+                 "let flip_replica_still = flip[3]",
                  f"let aperture_data = (flip_data - flip_still)/{slopes['data']}",
-                 f"let aperture_replica = (flip_replica - flip_still)/{slopes['replica']}",
-                 "print flip_still aperture_data aperture_replica"]
+                 f"let aperture_replica = (flip_replica - flip_replica_still)/{slopes['replica']}",
+                 "print flip_still flip_replica_still aperture_data aperture_replica"]
         # Margin m at the comparison, against the drawn latch's own threshold VREF + flip_still: a read
         # of 0 passes VREF + flip_still - m one aperture after SAE, a read of 1 sits at VREF + flip_still + m.
         for index, (margin, high) in enumerate(zip(ZERO_MARGINS, ONE_MARGINS)):
@@ -530,9 +590,9 @@ class Bench:
                  "let onset = m_onset - m_sae", "let drain = (m_dia + m_dib)/2",
                  "print kick onset drain", ".endc"]
         output = self.run("latch", "\n".join(body))
-        names = (["flip_still", "aperture_data", "aperture_replica", "kick", "onset", "drain"]
+        names = (["flip_still", "flip_replica_still", "aperture_data", "aperture_replica", "kick", "onset", "drain"]
                  + [f"{kind}_{index}" for index in range(count) for kind in ("zero_time", "one_time", "q_fall", "q_rise")])
-        self.flips(output, [], 3)
+        self.flips(output, [], 4)
         printed = spice.values(output, names)
         for name in names:
             if name.startswith(("zero_time", "one_time", "q_", "onset")) and not 0 < printed[name] < 4.4e-9:
@@ -541,7 +601,7 @@ class Bench:
             raise Failure(f"latch: kick of {printed['kick']:.3g} V")
         return {
             "aperture_data": printed["aperture_data"], "aperture_replica": printed["aperture_replica"],
-            "still_offset": printed["flip_still"], "kick": printed["kick"], "kick_charge": printed["kick"] * cap,
+            "still_offset": printed["flip_still"], "replica_offset": printed["flip_replica_still"], "kick": printed["kick"], "kick_charge": printed["kick"] * cap,
             "read0": {"margin": list(ZERO_MARGINS), "time": [printed[f"zero_time_{index}"] for index in range(count)]},
             "read1": {"margin": list(ONE_MARGINS), "time": [printed[f"one_time_{index}"] for index in range(count)]},
             "q_fall": float(np.mean([printed[f"q_fall_{index}"] for index in range(count)])),
@@ -676,6 +736,54 @@ class Bench:
         return printed
 
 
+def replica_latch(netlist, schematic, where):
+    """The replica column's own latch as a subcircuit SAE RBL VREF Q VDD VSS, from the netlist if it
+    holds the replica column, else from the schematic; returns the subcircuit and what it was.
+
+    A hierarchical replica column names its latch cell, which the subcircuit instantiates. An extracted
+    one is flat, so its latch is cut out by the nets of its devices (prefix*dia and the like), as the
+    data latch is cut from the three columns: of the nets they reach, SAE, VREF, VDD and VSS are the
+    column's ports, the RBL is the net named rbl, and the one left is the latch's output."""
+    found = re.search(rf"^\s*\.subckt\s+{REPLICA}\b", netlist, re.M | re.I)
+    text, origin = (netlist, where) if found else (schematic, f"spice/{REPLICA}.sp")
+    lines = spice.subcircuit(text, REPLICA)
+    latches = [line.split() for line in lines
+               if line[0] in "xX" and [word for word in line.split() if "=" not in word][-1].lower() == "canter_sense_latch"]
+    if len(latches) > 1:
+        raise Failure(f"{origin}: {REPLICA} holds {len(latches)} latches")
+    if latches:
+        if len([word for word in latches[0] if "=" not in word]) != 8:
+            raise Failure(f"{origin}: the replica's latch instance '{' '.join(latches[0])}' does not have six nets")
+        body = [f".subckt {REPLICA_LATCH} SAE RBL VREF Q VDD VSS", "xlatch SAE RBL VREF Q VDD VSS canter_sense_latch",
+                f".ends {REPLICA_LATCH}"]
+        return "\n".join(body), f"the schematic latch canter_sense_latch of {REPLICA} in {origin}"
+
+    prefixes = {match.group(1) for line in lines for match in re.finditer(r"(?:^|\s)(\S*xsa_)dia(?=\s|$)", line)}
+    if len(prefixes) != 1:
+        raise Failure(f"{origin}: {REPLICA} holds no latch instance, and {len(prefixes)} drawn latches (nets *xsa_dia)")
+    prefix = prefixes.pop()
+    reached = set()
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] in "xX" and len(fields) > 5 and any(net.startswith(prefix) for net in fields[1:5]):
+            reached |= {net for net in fields[1:5] if not net.startswith(prefix)}
+    named = {net.lower(): net for net in reached}
+    missing = [net for net in ("sae", "vref", "vdd", "vss") if net not in named]
+    bitlines = [net for net in reached if re.fullmatch(r"(?:\S*_)?rbl", net, re.I)]
+    rest = reached - {named.get(net) for net in ("sae", "vref", "vdd", "vss")} - set(bitlines)
+    if missing or len(bitlines) != 1 or len(rest) != 1:
+        raise Failure(f"{origin}: the drawn replica latch {prefix}* reaches {sorted(reached)}, not SAE, VREF, VDD, VSS, "
+                      f"one RBL and one output")
+    output = rest.pop()
+    ports = {named["sae"]: "SAE", bitlines[0]: "RBL", named["vref"]: "VREF", output: "Q",
+             named["vdd"]: "VDD", named["vss"]: "VSS"}
+    try:
+        cut = spice.excerpt(lines, prefix, ports, REPLICA_LATCH, owned=(output,))
+    except ValueError as error:
+        raise Failure(f"{origin}: {error}") from None
+    return cut, f"the drawn latch {prefix}* of the extracted {REPLICA} in {origin}, output {output}"
+
+
 def window_noise(frequency, density, window):
     """rms of a noise density (V/sqrt(Hz)) seen through an integration of the given length:
     sigma^2 = integral of S(f) * sinc^2(pi f T) df."""
@@ -709,6 +817,7 @@ def main():
               "replica": slope(column["replica_read"], column["replica_cap"])}
     if min(slopes.values()) <= 0:
         raise Failure(f"column: an RBL does not fall at VREF ({slopes})")
+    stacks = bench.stack_deck(vref)
     spread = bench.mismatch_deck(vref, timing["sae_rise"])
     cap_vdd = float(np.interp(bench.vdd, column["cap_volts"], column["data_cap"]))
     latch = bench.latch_deck(vref, timing["sae_rise"], slopes, cap_vdd, pin)
@@ -721,18 +830,23 @@ def main():
                                                  "data_leak", "replica_leak", "cap_volts", "data_cap", "replica_cap",
                                                  "neighbour_cap")},
         "latch": {key: latch[key] for key in ("aperture_data", "aperture_replica", "kick_charge", "read0", "read1",
-                                              "q_fall", "q_rise")} | {"threshold": latch["still_offset"]},
+                                              "q_fall", "q_rise")}
+        | {"threshold": latch["still_offset"], "replica_threshold": latch["replica_offset"]},
     }
     record["bitline"].update(data_boost=coupling["data_boost"], replica_boost=coupling["replica_boost"],
-                             current_sigma=spread["current_sigma"], data_unselected=DATA_UNSELECTED,
+                             current_sigma=stacks["current_sigma"], current_samples=stacks["current_samples"],
+                             data_unselected=DATA_UNSELECTED,
                              replica_unselected=REPLICA_UNSELECTED)
-    record["latch"].update(offset_sigma=spread["offset_sigma"], noise_sigma=noise["noise_sigma"],
+    record["latch"].update(offset_sigma=spread["offset_sigma"], offset_samples=spread["offset_samples"],
+                           replica_offset_sigma=spread["replica_offset_sigma"],
+                           replica_offset_samples=spread["replica_offset_samples"], noise_sigma=noise["noise_sigma"],
                            reference_noise=noise["reference_noise"])
     (bench.folder / "model_inputs.json").write_text(json.dumps(record, indent=1) + "\n")
 
     inputs = model.read_inputs(record)
     prediction = model.predict(inputs)
     code = prediction.code
+    die = model.die(inputs, prediction.data, prediction.replica)
     read = bench.read_deck(code, loads, pin)
     transistor = max(read["access0"], read["access1"])
     predicted = prediction.access[code]
@@ -764,8 +878,18 @@ def main():
         "i_read_ua": float(np.interp(vref, column["volts"], column["data_read"])) * 1e6,
         "i_replica_ua": float(np.interp(vref, column["volts"], column["replica_read"])) * 1e6,
         "i_leak_cell_na": column["data_leak"] * 1e9,
-        "current_sigma_pct": 100 * spread["current_sigma"],
+        "current_sigma_pct": 100 * stacks["current_sigma"], "current_samples": stacks["current_samples"],
+        "current_sigma_low_pct": 100 * die.bands["current"][0], "current_sigma_high_pct": 100 * die.bands["current"][1],
         "offset_sigma_mv": spread["offset_sigma"] * 1e3, "offset_mean_mv": spread["offset_mean"] * 1e3,
+        "offset_samples": spread["offset_samples"],
+        "offset_sigma_low_mv": die.bands["offset"][0] * 1e3, "offset_sigma_high_mv": die.bands["offset"][1] * 1e3,
+        "replica_offset_sigma_mv": spread["replica_offset_sigma"] * 1e3, "replica_offset_samples": spread["replica_offset_samples"],
+        "replica_offset_mean_mv": spread["replica_offset_mean"] * 1e3,
+        "replica_offset_sigma_low_mv": die.bands["replica_offset"][0] * 1e3,
+        "replica_offset_sigma_high_mv": die.bands["replica_offset"][1] * 1e3,
+        "replica_threshold_mv": latch["replica_offset"] * 1e3,
+        "die_fail_ppm": die.fail * 1e6, "die_fail_ppm_low": die.fail_low * 1e6, "die_fail_ppm_high": die.fail_high * 1e6,
+        "die_cal_fail_ppm": die.cal_fail * 1e6, "die_fail_nominal_code_ppm": die.fail_at_code[code] * 1e6,
         "aperture_data_ps": latch["aperture_data"] * 1e12, "aperture_replica_ps": latch["aperture_replica"] * 1e12,
         "kick_mv": latch["kick"] * 1e3, "threshold_mv": latch["still_offset"] * 1e3,
         "decision0_sat_ps": inputs.latch.read0_fit[0] * 1e12, "decision0_tau_ps": inputs.latch.read0_fit[1] * 1e12,
@@ -779,15 +903,25 @@ def main():
     figures.update({f"delay_{c}_ps": timing["delay"][c] * 1e12 for c in range(model.CODES)})
     figures.update({f"log10_p_error_{c}": float(prediction.data.log10_error[c]) for c in range(model.CODES)})
     figures.update({f"log10_p_replica_{c}": float(prediction.replica.log10_error[c]) for c in range(model.CODES)})
+    figures.update({f"die_code_{c}_chance": float(die.code_chances[c]) for c in range(model.CODES)})
+    figures.update({f"die_fail_at_{c}_ppm": float(die.fail_at_code[c]) * 1e6 for c in range(model.CODES)})
 
     print("note: the latch noise is an estimate from .noise at the input pair's operating point at the start "
           "of regeneration, since ngspice has no periodic noise analysis")
+    print(f"note: replica latch: {bench.replica_source}")
+    print(f"note: die_fail_ppm is the share of dies with a bit that reads wrong; its band holds the sigmas' "
+          f"chi-square bands ({stacks['current_samples']} stacks, {spread['offset_samples']} data latches, "
+          f"{spread['replica_offset_samples']} replica latches) at {100 * die.confidence:.0f} % together")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     (bench.folder / "model_result.json").write_text(json.dumps(
         {"corner": bench.corner, "figures": figures, "code": code,
          "log10_p_error": [float(value) for value in prediction.data.log10_error],
-         "log10_p_replica": [float(value) for value in prediction.replica.log10_error]}, indent=1) + "\n")
+         "log10_p_replica": [float(value) for value in prediction.replica.log10_error],
+         "die": {"fail_ppm": die.fail * 1e6, "fail_ppm_low": die.fail_low * 1e6, "fail_ppm_high": die.fail_high * 1e6,
+                 "confidence": die.confidence, "cal_fail_ppm": die.cal_fail * 1e6,
+                 "code_chances": [float(value) for value in die.code_chances],
+                 "replica_latch": bench.replica_source}}, indent=1) + "\n")
     return 0
 
 

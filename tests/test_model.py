@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -59,6 +60,19 @@ def test_boost_and_threshold_move_the_margins_their_way():
     lowered = model.column_reads(inputs(latch__threshold=-0.1), "data")
     assert lowered.read0_margin[0] == pytest.approx(base.read0_margin[0] - 0.1, abs=1e-6)
     assert lowered.read1_margin[0] == pytest.approx(base.read1_margin[0] + 0.1, abs=1e-6)
+
+
+def test_each_column_compares_against_its_own_latch_in_either_order():
+    base_data = model.column_reads(inputs(), "data")
+    base_replica = model.column_reads(inputs(), "replica")
+    for data_threshold, replica_threshold in ((-0.1, 0.02), (0.02, -0.1)):
+        case = inputs(latch__threshold=data_threshold, latch__replica_threshold=replica_threshold)
+        data, replica = model.column_reads(case, "data"), model.column_reads(case, "replica")
+        assert data.read0_margin == pytest.approx(base_data.read0_margin + data_threshold, abs=1e-6)
+        assert replica.read0_margin == pytest.approx(base_replica.read0_margin + replica_threshold, abs=1e-6)
+        assert replica.read1_margin == pytest.approx(base_replica.read1_margin - replica_threshold, abs=1e-6)
+    # the replica's swing from VDD at code 2, 0.45 ns at 0.625 V/ns
+    assert base_replica.swing[2] == pytest.approx(0.28125, abs=1e-4)
 
 
 def test_a_slower_wordline_delays_the_discharge():
@@ -160,11 +174,138 @@ def test_missing_or_garbled_inputs_fail():
         inputs(latch__offset_sigma=float("nan"))
     with pytest.raises(ValueError):
         inputs(bitline__volts=[1.8, 0.0])
+    for part, key in (("latch", "replica_threshold"), ("bitline", "current_samples"), ("latch", "offset_samples"),
+                      ("latch", "replica_offset_sigma"), ("latch", "replica_offset_samples")):
+        broken = copy.deepcopy(RECORD)
+        del broken[part][key]
+        with pytest.raises(ValueError):
+            model.read_inputs(broken)
+    with pytest.raises(ValueError):
+        inputs(bitline__current_samples=299.5)
+    with pytest.raises(ValueError):
+        inputs(latch__offset_samples=1)
+    with pytest.raises(ValueError):
+        inputs(latch__replica_offset_sigma="wide")
+    with pytest.raises(ValueError):
+        inputs(latch__replica_offset_sigma=0.0)
 
 
 def test_a_stack_without_current_at_vdd_fails():
     with pytest.raises(ValueError):
         model.predict(inputs(bitline__data_read=[1e-4, 0.0]))
+
+
+# a die
+
+def replica_side(margin0, swing, margin1):
+    return model.Side(np.array(margin0, float), np.array(margin1, float), np.zeros(8), np.zeros(8), np.array(swing, float))
+
+
+def test_sigma_band_of_30_and_400_samples():
+    low, high = model.sigma_band(1.0, 30, 0.9)
+    assert (low, high) == pytest.approx((0.8255, 1.2797), abs=2e-4)
+    low, high = model.sigma_band(0.02, 400, 0.9)
+    assert (low, high) == pytest.approx((0.02 * 0.9459, 0.02 * 1.0620), rel=1e-3)
+    for sigma, samples, confidence in ((0.0, 30, 0.9), (1.0, 1, 0.9), (1.0, 30, 1.0)):
+        with pytest.raises(ValueError):
+            model.sigma_band(sigma, samples, confidence)
+
+
+def test_any_bit_of_256():
+    assert model.any_bit(1e-9) == pytest.approx(256e-9, rel=1e-6)
+    assert model.any_bit(0.0) == 0.0 and model.any_bit(1.0) == 1.0
+    assert model.any_bit(0.01, 2) == pytest.approx(1 - 0.99 ** 2)
+    for broken in (-1e-3, 1.5, float("nan")):
+        with pytest.raises(ValueError):
+            model.any_bit(broken)
+
+
+def test_bit_failure_known_and_either_read():
+    # a read of 0 with 100 mV over 20 mV of offset and 4 % of 0.5 V from the current: 3.54 sigma
+    expected = norm.sf(0.1 / math.sqrt(0.02 ** 2 + 0.02 ** 2)) + norm.sf(0.2 / 0.02)
+    assert model.bit_failure(0.1, 0.5, 0.2, 0.02, 0.0, 0.04) == pytest.approx(expected, rel=1e-9)
+    assert model.bit_failure(0.1, 0.5, 0.2, 0.02, 0.0, 0.04) == pytest.approx(2.035e-4, rel=1e-3)
+    # without swing the two reads weigh alike, so their order does not matter
+    assert model.bit_failure(0.05, 0.0, 0.09, 0.02, 0.001, 0.04) == pytest.approx(
+        model.bit_failure(0.09, 0.0, 0.05, 0.02, 0.001, 0.04), rel=1e-12)
+    assert model.bit_failure(-1.0, 0.0, -1.0, 0.02, 0.0, 0.04) == 1.0
+
+
+def test_code_chances_known():
+    # code 2's read of 0 has 10 mV of margin against 10 mV from the current (2 % of 0.5 V) and 10 mV of offset
+    replica = replica_side([-1, -1, 0.01, 1, 1, 1, 1, 1], [0.5] * 8, [1] * 8)
+    chances, cal_fail = model.code_chances(replica, 0.02, 0.01)
+    passing = norm.cdf(0.01 / math.sqrt(0.01 ** 2 + 0.01 ** 2))
+    assert chances[3] == pytest.approx(passing, abs=1e-5)
+    assert chances[4] == pytest.approx(1 - passing, abs=1e-5)
+    assert chances.sum() + cal_fail == pytest.approx(1.0, abs=1e-9)
+    # reads of 1 at no margin pass only for a latch leaning to 1, else calibration never passes
+    replica = replica_side([1] * 8, [0.5] * 8, [0] * 8)
+    chances, cal_fail = model.code_chances(replica, 0.02, 0.01)
+    assert chances[1] == pytest.approx(0.5, abs=1e-3) and cal_fail == pytest.approx(0.5, abs=1e-3)
+    # a first pass at code 7 is CAL_FAIL
+    replica = replica_side([-1] * 7 + [1], [0.5] * 8, [1] * 8)
+    chances, cal_fail = model.code_chances(replica, 0.02, 0.01)
+    assert cal_fail == pytest.approx(1.0, abs=1e-9) and chances.sum() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_code_chances_refuse_missing_spreads_or_swings():
+    replica = replica_side([-1, -1, 0.01, 1, 1, 1, 1, 1], [0.5] * 8, [1] * 8)
+    with pytest.raises(ValueError):
+        model.code_chances(replica, 0.0, 0.01)
+    with pytest.raises(ValueError):
+        model.code_chances(replica, 0.02, -0.01)
+    with pytest.raises(ValueError):
+        model.code_chances(model.Side(replica.read0_margin, replica.read1_margin, np.zeros(8), np.zeros(8)), 0.02, 0.01)
+    with pytest.raises(ValueError):
+        model.code_chances(replica_side([-1, -1, float("nan"), 1, 1, 1, 1, 1], [0.5] * 8, [1] * 8), 0.02, 0.01)
+
+
+def test_die_failure_known():
+    case = inputs()
+    replica = replica_side([-1, -1, 0.01, 1, 1, 1, 1, 1], [0.5] * 8, [1] * 8)
+    data = replica_side([-1, -1, -1, 0.1, 1, 1, 1, 1], [0.0] * 8, [1] * 8)
+    sigmas = model.Sigmas(current=0.02, offset=0.02, replica_offset=0.01)
+    fail, chances, cal_fail, at_code = model.die_failure(case, data, replica, sigmas)
+    bit = norm.sf(0.1 / math.sqrt(0.02 ** 2 + 0.001 ** 2))
+    expected = norm.cdf(0.01 / math.sqrt(2) / 0.01) * (1 - (1 - bit) ** 256)
+    assert at_code[3] == pytest.approx(1 - (1 - bit) ** 256, rel=1e-6)
+    assert fail == pytest.approx(expected, rel=1e-4)
+    assert cal_fail == pytest.approx(0.0, abs=1e-12)
+
+
+def test_die_band_holds_the_point_with_either_count_smaller():
+    case = inputs()
+    prediction = model.predict(case)
+    bands = []
+    for current, offset in ((400, 40), (40, 400)):
+        narrow = inputs(bitline__current_samples=current, latch__offset_samples=offset, latch__replica_offset_samples=offset)
+        die = model.die(narrow, prediction.data, prediction.replica)
+        assert die.fail_low <= die.fail <= die.fail_high
+        ends = [model.die_failure(narrow, prediction.data, prediction.replica, model.Sigmas(c, o, r))[0]
+                for c in die.bands["current"] for o in die.bands["offset"] for r in die.bands["replica_offset"]]
+        assert die.fail_low == pytest.approx(min(ends + [die.fail]))
+        assert die.fail_high == pytest.approx(max(ends + [die.fail]))
+        bands.append(die.bands)
+    # the same sigmas, so the point is the same; the smaller count gives the wider band
+    assert bands[0]["current"][1] < bands[1]["current"][1] and bands[0]["offset"][1] > bands[1]["offset"][1]
+    each = 0.9 ** (1 / 3)
+    assert bands[0]["current"] == pytest.approx(model.sigma_band(0.05, 400, each))
+
+
+def test_die_of_the_case():
+    case = inputs()
+    prediction = model.predict(case)
+    die = model.die(case, prediction.data, prediction.replica)
+    # The case's replica reads 0 at code 1 with -51 mV of margin on a 219 mV swing and at code 2 with
+    # 11 mV on 281 mV; with 5 % of current spread and 20 mV of offset about 1 % of dies pass at code 1
+    # and two thirds first at code 2.
+    at_one = norm.cdf(-0.05125 / math.hypot(0.05 * 0.21875, 0.02))
+    at_two = norm.cdf(0.01125 / math.hypot(0.05 * 0.28125, 0.02))
+    assert die.code_chances[2] == pytest.approx(at_one, abs=1e-3)
+    assert die.code_chances[3] == pytest.approx(at_two - at_one, abs=2e-3)
+    assert die.code_chances.sum() + die.cal_fail == pytest.approx(1.0, abs=1e-9)
+    assert 0 <= die.fail <= 1
 
 
 # readers of ngspice output and of the netlist
@@ -224,6 +365,37 @@ def test_excerpt_of_a_latch():
         spice.excerpt(lines + ["X9 xsa_dia WWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"], "xsa_", ports, "latch")
 
 
+def test_replica_latch_from_the_schematic_or_an_extraction():
+    schematic = (ROOT / "spice/canter_replica_column.sp").read_text()
+    text, origin = model_bench.replica_latch("* no replica here\n", schematic, "netlist.spice")
+    assert text.splitlines()[1] == "xlatch SAE RBL VREF Q VDD VSS canter_sense_latch"
+    assert "schematic" in origin and "spice/canter_replica_column.sp" in origin
+    flat = (CASES / "model_replica.spice").read_text()
+    text, origin = model_bench.replica_latch(flat, schematic, "netlist.spice")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt canter_latch_replica SAE RBL VREF Q VDD VSS"
+    assert [line.split()[0] for line in lines[1:-1]] == ["X1", "X2", "X3", "X4", "X5", "C2", "C3", "C4", "C5"]
+    assert "X4 Q outa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15" in lines and "C5 Q VSS 0.2f" in lines
+    assert "drawn" in origin and "netlist.spice" in origin and "rep_latch" in origin
+
+
+def test_replica_latch_garbled_fails():
+    schematic = (ROOT / "spice/canter_replica_column.sp").read_text()
+    flat = (CASES / "model_replica.spice").read_text()
+    broken = flat.split("* the same latch")[1].replace("broken_replica", "canter_replica_column")
+    with pytest.raises(model_bench.Failure):
+        model_bench.replica_latch(broken, schematic, "netlist.spice")
+    with pytest.raises(model_bench.Failure):
+        model_bench.replica_latch(flat.split("* the same latch")[0].replace("xsa_", "ysa_"), schematic, "netlist.spice")
+    doubled = schematic.replace("xsa SAE rbl VREF rep_latch VDD VSS canter_sense_latch",
+                                "xsa SAE rbl VREF rep_latch VDD VSS canter_sense_latch\nxsb SAE rbl VREF q2 VDD VSS canter_sense_latch")
+    with pytest.raises(model_bench.Failure):
+        model_bench.replica_latch("", doubled, "netlist.spice")
+    with pytest.raises(model_bench.Failure):
+        model_bench.replica_latch("", schematic.replace("rep_latch VDD VSS canter_sense_latch", "rep_latch VDD canter_sense_latch"),
+                                  "netlist.spice")
+
+
 def test_window_noise_of_white_noise():
     frequency = np.logspace(0, 13, 4000)
     density = np.full(frequency.size, 1e-8)
@@ -244,7 +416,8 @@ def write_results(folder, skip=None, broken=None):
         path = folder / corner / "model_result.json"
         path.parent.mkdir(parents=True)
         errors = [-0.5 * code - index for code in range(8)]
-        path.write_text("{" if corner == broken else json.dumps({"code": 2 + index % 3, "log10_p_error": errors}))
+        die = {"fail_ppm": 0.1 * (index + 1), "fail_ppm_low": 0.01 * (index + 1), "fail_ppm_high": index + 1}
+        path.write_text("{" if corner == broken else json.dumps({"code": 2 + index % 3, "log10_p_error": errors, "die": die}))
 
 
 def test_sweep_writes_every_corner_and_code(tmp_path):
@@ -257,6 +430,11 @@ def test_sweep_writes_every_corner_and_code(tmp_path):
     assert len(lines) == 2 + 5 * 8
     assert lines[2] == "tt,0,0.0000,1,2,3"
     assert lines[2 + 8 + 3] == "ss,3,-2.5000,0.00316,3,3"
+    die = tmp_path / "die.csv"
+    model_sweep.write_die_csv(model_sweep.sweep(tmp_path), "made by a test", die)
+    lines = die.read_text().splitlines()
+    assert lines[:3] == ["# made by a test", "corner,model_code,die_fail_ppm,die_fail_ppm_low,die_fail_ppm_high", "tt,2,0.1,0.01,1"]
+    assert lines[3] == "ss,3,0.2,0.02,2" and len(lines) == 2 + 5
 
 
 def test_sweep_missing_or_garbled_corner_fails(tmp_path):
@@ -267,6 +445,12 @@ def test_sweep_missing_or_garbled_corner_fails(tmp_path):
     with pytest.raises(ValueError):
         model_sweep.sweep(tmp_path / "b")
     path = tmp_path / "c.json"
-    path.write_text(json.dumps({"code": 3, "log10_p_error": [0.5] * 8}))
+    die = {"fail_ppm": 0.2, "fail_ppm_low": 0.1, "fail_ppm_high": 0.5}
+    path.write_text(json.dumps({"code": 3, "log10_p_error": [0.5] * 8, "die": die}))
     with pytest.raises(ValueError):
         model_sweep.read_result(path)
+    for broken in ({"fail_ppm": 0.2, "fail_ppm_low": 0.1}, {"fail_ppm": 0.05, "fail_ppm_low": 0.1, "fail_ppm_high": 0.5},
+                   {"fail_ppm": "many", "fail_ppm_low": 0.1, "fail_ppm_high": 0.5}, None):
+        path.write_text(json.dumps({"code": 3, "log10_p_error": [-1.0] * 8, "die": broken}))
+        with pytest.raises(ValueError):
+            model_sweep.read_result(path)
