@@ -164,7 +164,7 @@ $(CTRL_RESULTS)/6_final.odb: rtl/canter_ctrl.sv flow/ctrl/config.mk flow/ctrl/co
 ctrl-bench: ctrl-flow
 	$(SIGNOFF) sim $(CONFIG) ctrl_bench --corner tt --out build/ctrl_bench
 
-# The read model at the five corners, outside CI (about CPU_MINUTES CPU minutes a corner, two at a time);
+# The read model at the five corners, outside CI (about 6 CPU minutes a corner, two at a time);
 # prints the error probability against code beside the checker's code and the share of failing dies, and
 # writes doc/model_sweep.csv and doc/model_die.csv. A missed row does not stop it, but a corner whose
 # bench gave no result does.

@@ -70,6 +70,7 @@ TITLES = {
     "column_errors": "Column bench errors",
     "model_code": "Calibrated code predicted by the model",
     "model_error_rate": "Bit error probability at the calibrated code, log10",
+    "model_die_fail": "Dies with a bit that reads wrong, model",
 }
 
 

@@ -87,3 +87,9 @@ The first run of the stock OpenROAD flow on the controller put about 3 ns of hol
 
 ## Controller outputs unknown under a reset held by an initialiser
 A first reset test held RST_N low from time 0 by a declaration initialiser. The RTL's clears run on negedge rst_n, which then never happens, so its outputs stayed X until the first clock edge, although the routed netlist's kit flops cleared on the level. The testbenches now drive RST_N from X to low, as a pin does at power-up (design review, DR32).
+
+## Model's error rate from 30 mismatch samples
+The model bench took the read stacks' current sigma and the drawn latch's offset sigma from 30 samples each, and the model's 10^-8.85 a bit at tt (design review, DR34) was the tail of a Gaussian at 5.9 of those sigmas. Those 30 samples sat high. 400 stacks give 7.4 % of current sigma at tt against 9.5 %, and the bit's error probability at the same code went to 10^-13.3. The replica's latch also had the drawn data latch's threshold (-107 mV at tt), while the macro's replica latch is the schematic one (-0.6 mV). The bench now measures the replica's threshold on the replica column's own latch, takes the current sigma from 400 stacks and each latch's offset sigma from 60 samples, and the model states the share of dies with a failing bit, with the band that those counts leave (design review, DR36).
+
+## Mismatch samples repeated between decks
+Every deck of a bench includes the same header, whose seed is 1, so two mismatch decks with the same devices in the same order draw the same samples. Splitting the latch offset search into decks of ten latches, which cut its CPU from 207 to about 80 s at tt, would have repeated one set of ten samples in every deck. Each mismatch deck now carries a seed of its own ahead of the header (ngspice keeps the first seed it reads), and the bench fails if two decks return the same offsets.
