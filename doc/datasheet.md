@@ -181,7 +181,9 @@ Below room temperature the current flattens at about 20 nA at both corners, and 
 
 ![bit error probability against delay code](plot_error_code.png)
 
-The bit error probability of a data read against the delay code at the five corners, from the read-timing model (`make model-sweep`, doc/model_sweep.csv). For each code the model takes the RBL's distance from the latch's threshold at the moment of comparison, for a read of 0 and a read of 1, and divides it by the spread of the read stack's current (mismatch), the latch's offset and its noise. The parameters come from block simulations at each corner: the read current and its sigma over 30 samples, the RBL capacitance of the extracted column, the delay of each code with the macro's SAE load, and the latch's decision, offset and noise. ngspice has no periodic noise analysis, so the latch noise is an estimate from a .noise analysis at the input pair's operating point at the start of regeneration. Calibration picks the code after the first one at which the replica reads right, and the model predicts that code at each corner.
+The bit error probability of a data read against the delay code at the five corners, from the read-timing model (`make model-sweep`, doc/model_sweep.csv). For each code the model takes the RBL's distance from the latch's threshold at the moment of comparison, for a read of 0 and a read of 1, and divides it by the spread of the read stack's current (mismatch), the latch's offset and its noise. The parameters come from block simulations at each corner: the read current and its sigma over 400 stacks, the RBL capacitance of the extracted column, the delay of each code with the macro's SAE load, and each latch's decision, threshold, offset (60 samples of the drawn data latch and 60 of the replica's own latch) and noise. ngspice has no periodic noise analysis, so the latch noise is an estimate from a .noise analysis at the input pair's operating point at the start of regeneration. Calibration picks the code after the first one at which the replica reads right, and the model predicts that code at each corner.
+
+A mismatch error is fixed on a die, so the model also gives the share of dies with a bit that reads wrong (doc/model_die.csv). The replica's own cell and latch mismatch spreads the code that a die calibrates to, and at each code every one of the 256 bits may fail by its cell's and latch's mismatch. The band beside the figure holds the three sigmas' chi-square bands for their sample counts, at 90 % together. For example, at tt 85 % of dies calibrate to code 3, where about 10^-11 of them carry a failing bit, and 3.4 % calibrate to code 2, where 0.87 ppm do, so code 2 sets the figure of 0.031 ppm.
 
 ![drawn read column](canter_column.png)
 
@@ -192,7 +194,7 @@ The drawn read column (16 cells, precharge, write driver and sense latch), rende
 The following stand open in the project's list of open items.
 
 - The sense latch's offset sigma is 39.4 mV over 30 samples at tt, against the 12 mV that the sense budget assumed. Three designs of the latch were tried. The read-of-1 margin row is therefore held to 4 times the measured 40 mV, and the column bench still shows at least 270 mV there.
-- The model predicts a bit error probability of 10^-8.85 at tt at the calibrated code, against the project's own 10^-9, and about 10^-5.9 at ss and fs. The read stacks' current mismatch (9.5 % sigma at tt, about 13 % at ss and fs) and the latch offset set the spread. One code more gives 10^-12.1 at tt.
+- The model gives 6.7 ppm of dies with a bit that reads wrong at ss (band 0.36 to 133 ppm), against the project's own 0.25 ppm, and 0.031 ppm at tt (`signoff sim` of the model bench on commit e38d3b9). At ss the replica's mismatch leaves 11.7 % of dies calibrated a code low, where 54 ppm of them have a failing bit. The replica's latch is still the schematic one. The bit error probability at the calibrated code in that run is 10^-13.3 at tt, within the project's own 10^-9, on sigmas from 400 stacks (7.4 %) and 60 latches (31 mV), where the 30-sample sigmas of the CI run gave 10^-8.85.
 - At ff, 1.6 V and -40 C, a pairing inside the specification's ranges that the locked corners leave out, the first read after an idle cycle fires SAE 13.7 ps after a back-to-back read, against the project's own 12 ps (Corner crossings). Calibration there picks code 3 and the column reads without error.
 - The column mismatch run (30 samples at tt, ss and fs, no error) is too long for CI and is run by `make column-mc`.
 - The replica column is still schematic, with its extra load set from the extracted data RBL.
