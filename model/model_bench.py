@@ -29,8 +29,8 @@ ROWS = model.ROWS
 MIDDLE = 1
 MACRO_COLUMNS = 16
 # Mismatch samples. The stacks cost an operating point, so they are many. The latches go ten to a
-# deck: every latch in a transient adds its own regeneration to the time steps of all the others,
-# so one deck of 40 took four times the CPU of two decks of 20 (80 against 20 s at tt).
+# deck, because every latch in a transient adds its own regeneration to the time steps of all the
+# others: at tt a deck of 40 latches took 80 s of CPU, one of 20 took 20 s and one of 10 about 6 s.
 STACKS = 400
 LATCHES = 60
 GROUP = 10
@@ -162,7 +162,7 @@ class Bench:
             lines.append(f".option seed={1000 * self.seed + stream}")
         lines.append(f".include {self.header}")
         if mismatch:
-            # the header switches mismatch off outside sampled runs; its seed keeps the draw fixed
+            # the header switches mismatch off outside sampled runs
             lines.append(".param MC_MM_SWITCH=1")
         if sparse:
             # KLU gives wrong .noise, so this deck goes back to the sparse solver
