@@ -186,4 +186,4 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - The model gave the replica the drawn data latch's threshold (-107 mV at tt), while the macro's replica latch is schematic and flips at about -1 mV, so the model's calibration was not the macro's. Its 10^-8.85 a bit at tt was a 5.9-sigma tail of sigmas from 30 samples, whose 90 % band (0.83 to 1.28 times) moves it from 10^-12.5 to 10^-5.8. A mismatch error is fixed on a die, so a bit's probability does not say how many macros carry a bit that always reads wrong.
      - the model's error figure decides nothing
      - The replica's threshold and aperture come from the replica column's own latch (the netlist's replica column if it holds one, else the schematic), the read-current sigma from 400 stacks and each latch's offset sigma from 60 samples. The model spreads the calibrated code by the replica's own cell and latch mismatch, and gives the share of dies with a bit that reads wrong, with the band of the sample counts: 0.031 ppm at tt (0.0004 to 2.8), 6.7 ppm at ss (0.36 to 133) and 2,130 ppm at fs (270 to 13,800), against 0.25 ppm. Not mended: the replica's latch is still the schematic one, about 70 to 130 mV more ready to read a 0 than the drawn data latch (DR35).
-     - model bench (project row model_die_fail at tt and ss, pending at ss), `make model-sweep` (doc/model_die.csv)
+     - model bench (project rows model_die_fail at tt and model_die_fail_slow at ss, the latter pending; the replica fault is judged on model_die_fail), `make model-sweep` (doc/model_die.csv)

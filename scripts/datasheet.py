@@ -71,6 +71,7 @@ TITLES = {
     "model_code": "Calibrated code predicted by the model",
     "model_error_rate": "Bit error probability at the calibrated code, log10",
     "model_die_fail": "Dies with a bit that reads wrong, model",
+    "model_die_fail_slow": "Dies with a bit that reads wrong, model, slow corner",
 }
 
 

@@ -93,3 +93,6 @@ The model bench took the read stacks' current sigma and the drawn latch's offset
 
 ## Mismatch samples repeated between decks
 Every deck of a bench includes the same header, whose seed is 1, so two mismatch decks with the same devices in the same order draw the same samples. Splitting the latch offset search into decks of ten latches, which cut its CPU from 207 to about 80 s at tt, would have repeated one set of ten samples in every deck. Each mismatch deck now carries a seed of its own ahead of the header (ngspice keeps the first seed it reads), and the bench fails if two decks return the same offsets.
+
+## Replica fault inside the model's code row
+With the replica's own latch threshold in the model, the planted fault of a replica read stack twice as wide calibrated to code 2 by the model at tt (signoff sim of the model bench on the patched tree of 176d35b), inside the 2 to 4 of row model_code, so that row no longer caught it. The share of failing dies caught it (2.95 ppm against 0.25), and the fault is now judged on model_die_fail. That row holds tt alone, and the slow corner has its own row (model_die_fail_slow), because a fault must fail a row that passes without it.
