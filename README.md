@@ -61,7 +61,7 @@ The figures below come from the `.ci/run` on a clean clone of commit 42e88fc (20
 
 The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ff, sf and fs, and not at ss (3 against 3+1): code_sweep reads all eight codes in one transient, and its marginal replica reads decide by small differences in the RBL's history. The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
 
-The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner and then reads one column of the three-column extraction from the clock pin to Q at the model's code. At tt the transistor read gave 2.105 ns and the model 2.104 ns. `make model-sweep` on the same commit gave 0.06 to 0.90 % of access error at the five corners, and calibrated codes 3, 3, 4, 2 and 4 (tt, ss, ff, sf, fs), equal to the checker's but at sf (3). In that run the model's bit error probability at the calibrated code was 10^-8.85 at tt, from sigmas of 30 samples. The bench now takes the read-current sigma from 400 stacks and each latch's offset sigma from 60 samples, gives the replica its own latch's threshold, and states the error as the share of dies with a bit that reads wrong, the replica's own mismatch spreading the code that each die calibrates to (rows model_die_fail at tt and model_die_fail_slow at ss, 0.25 ppm). `signoff sim signoff/canter.toml model` on commit e38d3b9 gave 0.031 ppm at tt (band 0.0004 to 2.8 ppm) and 6.7 ppm at ss (0.36 to 133 ppm), and a bit error probability of 10^-13.3 at tt, so model_error_rate and model_die_fail are met and model_die_fail_slow stands in signoff/pending. `make model-sweep` on 5fc7311 gave 0.0005 ppm at ff, 0.0006 ppm at sf and 2,130 ppm at fs (band 270 to 13,800 ppm), and calibrated codes 3, 3, 4, 2 and 4 (doc/model_die.csv). doc/datasheet.md carries the curves.
+The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner and then reads one column of the three-column extraction from the clock pin to Q at the model's code. At tt the transistor read gave 2.105 ns and the model 2.104 ns. `make model-sweep` on the same commit gave 0.06 to 0.90 % of access error at the five corners, and calibrated codes 3, 3, 4, 2 and 4 (tt, ss, ff, sf, fs), equal to the checker's but at sf (3). In that run the model's bit error probability at the calibrated code was 10^-8.85 at tt, from sigmas of 30 samples. The bench now takes the read-current sigma from 400 stacks and each latch's offset sigma from 60 samples, gives the replica its own latch's threshold, and states the error as the share of dies with a bit that reads wrong, the replica's own mismatch spreading the code that each die calibrates to (rows model_die_fail at tt and model_die_fail_slow at ss, 0.25 ppm). `signoff sim signoff/canter.toml model` on commit 4601e94 gave 0.031 ppm at tt (band 0.0004 to 2.8 ppm) and 6.7 ppm at ss (0.36 to 133 ppm), and a bit error probability of 10^-13.3 at tt, so model_error_rate and model_die_fail are met and model_die_fail_slow stands in signoff/pending. `make model-sweep` on 5fc7311 gave 0.0005 ppm at ff, 0.0006 ppm at sf and 2,130 ppm at fs (band 270 to 13,800 ppm), and calibrated codes 3, 3, 4, 2 and 4 (doc/model_die.csv). doc/datasheet.md carries the curves.
 
 The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, and passes KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make drift` (on the circuits of 42e88fc) read every code calibrated at a supply and temperature extreme at the other three with no error (doc/drift.md), `make column-mc` read 90 mismatch samples at tt, ss and fs with no error (doc/column_mc.md, on 0b2f41d), and `make crossings` ran every block bench at seven crossings of the specification's ranges (doc/crossings.md). At ff, 1.6 V and -40 C the crossings found calibration out of codes, which the kit's weak ff model of a 4 to 5 um hvt pfet in the wordline drivers caused; the drivers are now split in two and calibrate to code 3 there. The first read's SAE there is still 13.7 ps late against the 12 ps row and stands in signoff/pending.
 

@@ -194,7 +194,7 @@ The drawn read column (16 cells, precharge, write driver and sense latch), rende
 The following stand open in the project's list of open items.
 
 - The sense latch's offset sigma is 39.4 mV over 30 samples at tt, against the 12 mV that the sense budget assumed. Three designs of the latch were tried. The read-of-1 margin row is therefore held to 4 times the measured 40 mV, and the column bench still shows at least 270 mV there.
-- The model gives 6.7 ppm of dies with a bit that reads wrong at ss (band 0.36 to 133 ppm), against the project's own 0.25 ppm, and 0.031 ppm at tt (`signoff sim` of the model bench on commit e38d3b9). `make model-sweep` on 5fc7311 gives 2,130 ppm at fs (band 270 to 13,800 ppm) and under 0.001 ppm at ff and sf. At ss the replica's mismatch leaves 11.7 % of dies calibrated a code low, where 54 ppm of them have a failing bit. The replica's latch is still the schematic one. The bit error probability at the calibrated code in that run is 10^-13.3 at tt, within the project's own 10^-9, on sigmas from 400 stacks (7.4 %) and 60 latches (31 mV), where the 30-sample sigmas of the CI run gave 10^-8.85.
+- The model gives 6.7 ppm of dies with a bit that reads wrong at ss (band 0.36 to 133 ppm), against the project's own 0.25 ppm, and 0.031 ppm at tt (`signoff sim` of the model bench on commit 4601e94). `make model-sweep` on 5fc7311 gives 2,130 ppm at fs (band 270 to 13,800 ppm) and under 0.001 ppm at ff and sf. At ss the replica's mismatch leaves 11.7 % of dies calibrated a code low, where 54 ppm of them have a failing bit. The replica's latch is still the schematic one. The bit error probability at the calibrated code in that run is 10^-13.3 at tt, within the project's own 10^-9, on sigmas from 400 stacks (7.4 %) and 60 latches (31 mV), where the 30-sample sigmas of the CI run gave 10^-8.85.
 - At ff, 1.6 V and -40 C, a pairing inside the specification's ranges that the locked corners leave out, the first read after an idle cycle fires SAE 13.7 ps after a back-to-back read, against the project's own 12 ps (Corner crossings). Calibration there picks code 3 and the column reads without error.
 - The column mismatch run (30 samples at tt, ss and fs, no error) is too long for CI and is run by `make column-mc`.
 - The replica column is still schematic, with its extra load set from the extracted data RBL.
