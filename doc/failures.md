@@ -93,3 +93,12 @@ At ff, 1.6 V and -40 C the timing bench gave 13.7 ps between the SAE of the firs
 
 ## Initial cell states cost a minute of every whole-macro run
 A 250 ns piece of the checker with `rusage` (tt, 2026-12-26) spent 61 s of its 212 s of analysis in the 63 iterations of the operating point, and a deck without the 256 `.ic` lines found its operating point in under 2 s. ngspice clears the matrix row of every node that has an `.ic` or a `.nodeset` at each iteration of the operating point, and it finds the row's elements by looking up every node of the circuit, so the cost grows with the number of such nodes times the size of the circuit (16 `.ic` nodes took 5 s, and `.nodeset` cost the same as `.ic`). The checker and standby decks now set the cells with 1 mA forcing sources, released 0.2 ns into the run, which is far more than any cell device carries at any corner. The checker's operating point then takes about 2 s.
+
+## Model's error rate from 30 mismatch samples
+The model bench took the read stacks' current sigma and the drawn latch's offset sigma from 30 samples each, and the model's 10^-8.85 a bit at tt (design review, DR34) was the tail of a Gaussian at 5.9 of those sigmas. Those 30 samples sat high. 400 stacks give 7.4 % of current sigma at tt against 9.5 %, and the bit's error probability at the same code went to 10^-13.3. The replica's latch also had the drawn data latch's threshold (-107 mV at tt), while the macro's replica latch is the schematic one (-0.6 mV). The bench now measures the replica's threshold on the replica column's own latch, takes the current sigma from 400 stacks and each latch's offset sigma from 60 samples, and the model states the share of dies with a failing bit, with the band that those counts leave (design review, DR36).
+
+## Mismatch samples repeated between decks
+Every deck of a bench includes the same header, whose seed is 1, so two mismatch decks with the same devices in the same order draw the same samples. Splitting the latch offset search into decks of ten latches, which cut its CPU from 207 to about 80 s at tt, would have repeated one set of ten samples in every deck. Each mismatch deck now carries a seed of its own ahead of the header (ngspice keeps the first seed it reads), and the bench fails if two decks return the same offsets.
+
+## Replica fault inside the model's code row
+With the replica's own latch threshold in the model, the planted fault of a replica read stack twice as wide calibrated to code 2 by the model at tt (signoff sim of the model bench on the patched tree of 176d35b), inside the 2 to 4 of row model_code, so that row no longer caught it. The share of failing dies caught it (2.95 ppm against 0.25), and the fault is now judged on model_die_fail. That row holds tt alone, and the slow corner has its own row (model_die_fail_slow), because a fault must fail a row that passes without it.
