@@ -82,7 +82,8 @@ def simulate(tmp_path, driver, ready=True, delays=None, stuck=(), glitches=(), v
         (cases / "checker.vec").write_text(vector_text if vector_text is not None else vectors(ACCESSES))
     (tmp_path / "bench.sp").write_text(mock_bench(library, ready, delays or {}, set(stuck), set(glitches)))
     body = (ROOT / "benches/checker_common.sp").read_text().replace(".include benches/macro_bench.sp", ".include bench.sp")
-    body = "\n".join(line for line in body.split("\n") if not line.startswith(".ic "))
+    # the cells' forcing sources name nodes inside the macro, which the scripted pins replace
+    body = "\n".join(line for line in body.split("\n") if not line.startswith((".ic ", ".include benches/checker_cells.sp")))
     deck = ["checker on scripted pins", f".param vdd={VDD}", ".param inverse=0",
             "acase1 d_case1 bench_low", "acase0 d_case0 bench_low", body, ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
