@@ -87,9 +87,9 @@ retention-corners: rtl layout
 drift: rtl layout
 	$(PYTHON) scripts/drift.py --jobs 2
 
-# drawn read column: the template writes the column and the three-column DR9 layout
+# drawn read column: the template writes the column, the three-column DR9 layout and the replica column
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_GDS := build/gds/canter_column.gds build/gds/canter_column3.gds
+LAYOUT_GDS := build/gds/canter_column.gds build/gds/canter_column3.gds build/gds/canter_replica_column.gds
 
 layout: $(LAYOUT_GDS)
 

@@ -10,7 +10,7 @@ vlow low 0 0
 xcol low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low preb low vref q vdd 0 canter_column
 xrep low low low low low low low low low low low low low low low low preb low vref rep_q vdd 0 canter_replica_column
 xbq q 0 0 vdd vdd q_out sky130_fd_sc_hd__buf_2
-xbr rep_q 0 0 vdd vdd rep_out sky130_fd_sc_hd__buf_2
+xbr rep_q 0 0 vdd vdd rep_out sky130_fd_sc_hd__buf_1
 * a small constant current discharges each floating RBL; C = I dt / dV
 idata xcol.rbl 0 2u
 irep xrep.rbl 0 2u

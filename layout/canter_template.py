@@ -11,6 +11,7 @@ LAYERS = {
     "local": (67, 20), "local_via": (67, 44), "metal1": (68, 20), "via1": (68, 44), "metal2": (69, 20),
     "nwell": (64, 20), "n_implant": (93, 44), "p_implant": (94, 20), "high_vt": (78, 44),
     "metal1_label": (68, 5), "metal2_label": (69, 5),
+    "via2": (69, 44), "metal3": (70, 20), "capm": (89, 44), "via3": (70, 44), "metal4": (71, 20),
 }
 
 # rule values in nm
@@ -29,6 +30,9 @@ RULES = {
     "nwell.width": 840, "nwell.space": 1270, "nwell.p_enclosure": 180, "nwell.n_space": 340,
     "nwell.ptap_space": 130, "implant.enclosure": 125, "implant.width": 380, "implant.space": 380,
     "high_vt.enclosure": 180, "high_vt.space": 380,
+    "via2.size": 200, "via2.enclosure": 60, "via2.enclosure_end": 85, "metal3.via2": 65,
+    "via3.size": 200, "via3.space": 200, "metal3.via3": 90, "metal4.via3": 65,
+    "capm.width": 1000, "capm.via3": 140, "capm.via2": 150, "capm.metal3": 140, "capm.other_metal3": 1340,
 }
 
 # device sizes (w, l) in um, as in spice/
@@ -357,6 +361,7 @@ class Row:
     def place(self, widths):
         leaves = []
         for (islands, options), width in zip(self.parts, widths):
+            width = max(width, options.get("width", 0))
             leaves.append(Leaf(islands, self.tracks, self.height, width, options.get("nwell_right", False),
                                options.get("nets"), options.get("pads", ())))
         return leaves
@@ -476,12 +481,12 @@ RBL_SPACE = 8 * rule("metal2.space")
 
 
 class Column:
-    def __init__(self, dummies=True):
-        self.rows = periphery_rows()
+    def __init__(self, dummies=True, pitch=0):
+        self.rows = self.periphery()
         self.first_cell = len(self.rows)
-        cells = [cell_row(row) for row in range(ROWS)]
+        cells = [self.cell(row) for row in range(ROWS)]
         if dummies:
-            cells = [cell_row(None, dummy=True)] + cells + [cell_row(None, dummy=True)]
+            cells = [self.cell(None, dummy=True)] + cells + [self.cell(None, dummy=True)]
         self.rows += cells
 
         # each group is a graph from its own edge; the right one counts leftwards
@@ -501,11 +506,17 @@ class Column:
         left, right = groups
 
         # the pitch is inherited by every row, so the widest leaf row widens the cells too
-        self.pitch = -(-max([row.natural for row in self.rows] + [left["end"] + right["end"]]) // 10) * 10
+        self.pitch = -(-max([row.natural for row in self.rows] + [left["end"] + right["end"], pitch]) // 10) * 10
         for row in self.rows:
             row.fit(self.pitch)
         self.lanes = {lane: (left[f"{lane}.near"], left[f"{lane}.far"]) for lane in LEFT_LANES}
         self.lanes.update({lane: (self.pitch - right[f"{lane}.far"], self.pitch - right[f"{lane}.near"]) for lane in RIGHT_LANES})
+
+    def periphery(self):
+        return periphery_rows()
+
+    def cell(self, row, dummy=False):
+        return cell_row(row, dummy)
 
     def draw(self, x0=0, rename=None):
         rename = rename or {}
@@ -531,11 +542,132 @@ class Column:
         return shapes, texts
 
 
-def write(path, name, columns, dummies):
+# Replica column: the data column's rows with the storage halves left out. Each read stack keeps
+# its place and its RBL track, its driver gate goes to VDD in even rows (a read of 0) and to VSS in
+# odd rows, and a substrate tap stands where the halves were.
+REPLICA_MIM_NM = 3670
+REPLICA_UNUSED_LANES = ("WBL", "WBLB")
+
+
+def replica_row(row, widths, dummy=False):
+    tie = "VDD" if row is not None and row % 2 == 0 else "VSS"
+    parts = [([["ptap", None, "VSS"]], {"width": widths[0], "mirror": True}),
+             (read_stack(), {"pads": ["stack"], "nets": {"qb": tie}, "width": widths[1]})]
+    if dummy:
+        # tied to VSS as the data column's dummies are
+        nets = {name: "VSS" for name in CELL_TRACKS}
+        tied = {name: "q" for name in ("RWL", "RBL", "qb", "stack")}
+        parts = [(islands, {**options, "nets": {**options.get("nets", {}), **tied}}) for islands, options in parts]
+        return Row(parts, CELL_TRACKS, nets, through=set(), dummy=True)
+    return Row(parts, CELL_TRACKS, {"RWL": f"RWL{row}"}, through={"RWL", "VDD", "VSS"}, labels={"RWL": f"RWL{row}"})
+
+
+class Blank:
+    """A row's height with nothing drawn in it."""
+
+    def __init__(self, row):
+        self.row = row
+        self.natural = 0
+
+    def fit(self, pitch):
+        self.row.fit(pitch)
+
+    @property
+    def vertical(self):
+        return self.row.vertical
+
+    def draw(self, shapes, texts, lanes, x0, y0, flip):
+        return []
+
+
+class ReplicaColumn(Column):
+    """The replica on the data column's pitch and row heights, so its wordlines and rows line up."""
+
+    def __init__(self, dummies=True, mim=REPLICA_MIM_NM):
+        data = Column(dummies)
+        halves = data.rows[data.first_cell].leaves
+        self.widths = (sum(leaf.right for leaf in halves[:-1]), halves[-1].right)
+        self.mim = mim
+        super().__init__(dummies, pitch=data.pitch)
+        for lane in REPLICA_UNUSED_LANES:
+            self.lanes.pop(lane, None)
+
+    def periphery(self):
+        # the write driver's row stays as a blank of its height and carries the MIM
+        return [Blank(row) if "WEN" in row.tracks else row for row in periphery_rows()]
+
+    def cell(self, row, dummy=False):
+        return replica_row(row, self.widths, dummy)
+
+    def draw(self, x0=0, rename=None):
+        shapes, texts = super().draw(x0, {"Q": "REP_Q", **(rename or {})})
+        y0 = 0
+        for row in self.rows:
+            if isinstance(row, Blank):
+                shapes += self.load(x0, y0, row.vertical)
+            y0 += row.vertical
+        return shapes, texts
+
+    def load(self, x0, y0, height):
+        """The MIM on RBL over the blank row: bottom plate to the VSS lane, top plate to the RBL lane."""
+        shapes = []
+
+        def box(layer, left, bottom, right, top):
+            shapes.append((layer, x0 + left, bottom, x0 + right, top))
+
+        def via(layer, x, y, size):
+            box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+        side, middle = self.mim, y0 + height // 2
+        vss = sum(self.lanes["VSS"]) // 2
+        rbl = sum(self.lanes["RBL"]) // 2
+        cut2, cut3 = rule("via2.size"), rule("via3.size")
+
+        # top plate, its right edge kept off the VSS lane's via2
+        right = vss - cut2 // 2 - rule("capm.via2")
+        left, bottom = right - side, middle - side // 2
+        if left < rule("capm.metal3"):
+            raise ValueError(f"MIM of {side} nm does not fit the pitch")
+        box("capm", left, bottom, right, bottom + side)
+        enclosure = rule("capm.metal3")
+        plate_right = vss + cut2 // 2 + rule("metal3.via2")
+        box("metal3", left - enclosure, bottom - enclosure, max(right + enclosure, plate_right), bottom + side + enclosure)
+        via("via2", vss, middle, cut2)
+        box("metal2", vss - cut2 // 2 - rule("via2.enclosure"), middle - cut2 // 2 - rule("via2.enclosure_end"),
+            vss + cut2 // 2 + rule("via2.enclosure"), middle + cut2 // 2 + rule("via2.enclosure_end"))
+
+        # a column of via3 along the top plate's right edge
+        column = right - rule("capm.via3") - cut3 // 2
+        count = (side - 2 * rule("capm.via3") + rule("via3.space")) // (cut3 + rule("via3.space"))
+        first = middle - (count - 1) * (cut3 + rule("via3.space")) // 2
+        for index in range(count):
+            via("via3", column, first + index * (cut3 + rule("via3.space")), cut3)
+
+        # RBL pad: via3 above via2 on one metal 3 island, kept clear of the bottom plate
+        island = rbl - cut3 // 2 - rule("metal3.via3")
+        if island - right < rule("capm.other_metal3"):
+            raise ValueError("RBL's metal 3 pad is too close to the MIM")
+        lift = cut2 // 2 + cut3 // 2 + rule("via3.space")
+        box("metal3", island, middle - cut2 // 2 - rule("metal3.via3"), rbl + cut3 // 2 + rule("metal3.via3"),
+            middle + lift + cut3 // 2 + rule("metal3.via3"))
+        via("via2", rbl, middle, cut2)
+        box("metal2", rbl - cut2 // 2 - rule("via2.enclosure"), middle - cut2 // 2 - rule("via2.enclosure_end"),
+            rbl + cut2 // 2 + rule("via2.enclosure"), middle + cut2 // 2 + rule("via2.enclosure_end"))
+        via("via3", rbl, middle + lift, cut3)
+
+        # metal 4 over the top plate's vias and across to the pad
+        reach = rule("metal4.via3")
+        box("metal4", left, bottom, right, bottom + side)
+        box("metal4", column - cut3 // 2 - reach, middle + lift - cut3 // 2 - reach,
+            rbl + cut3 // 2 + reach, middle + lift + cut3 // 2 + reach)
+        return shapes
+
+
+def write(path, name, columns, dummies, kind=Column):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
-    column = Column(dummies)
+    column = kind(dummies)
     index = {alias: layout.layer(*LAYERS[alias]) for alias in LAYERS}
     for count in range(columns):
         rename = {"D": f"D{count}", "Q": f"Q{count}"} if columns > 1 else {}
@@ -566,7 +698,9 @@ def main():
     args = parser.parse_args()
     column = write(Path(args.out) / "canter_column.gds", "canter_column", 1, not args.no_dummies)
     write(Path(args.out) / "canter_column3.gds", "canter_column3", 3, not args.no_dummies)
+    replica = write(Path(args.out) / "canter_replica_column.gds", "canter_replica_column", 1, not args.no_dummies, ReplicaColumn)
     print(f"canter_column: pitch {column.pitch / NM:.2f} um, height {column.height / NM:.2f} um")
+    print(f"canter_replica_column: pitch {replica.pitch / NM:.2f} um, height {replica.height / NM:.2f} um")
 
 
 if __name__ == "__main__":
