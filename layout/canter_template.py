@@ -39,6 +39,7 @@ RULES = {
 SIZES = {
     "cell.pull_up": (0.42, 0.15), "cell.pull_down": (0.42, 0.15), "cell.access": (0.42, 0.15),
     "stack.driver": (0.42, 0.15), "stack.read": (0.42, 0.15),
+    "replica.driver": (0.42, 0.15), "replica.read": (0.42, 0.15),
     "precharge": (0.84, 0.15),
     "write.inverter_p": (0.42, 0.15), "write.inverter_n": (0.42, 0.15),
     "write.enable": (1.0, 0.15), "write.data": (1.0, 0.15), "write.pull_up": (0.42, 0.15),
@@ -94,6 +95,10 @@ def cell_half():
 
 def read_stack():
     return [["n", ("stack.read", "stack.driver"), "RBL", "RWL", "stack", "qb", "VSS"]]
+
+
+def replica_stack(tie):
+    return [["n", ("replica.read", "replica.driver"), "RBL", "RWL", "stack", tie, "VSS"]]
 
 
 def precharge():
@@ -552,11 +557,11 @@ REPLICA_UNUSED_LANES = ("WBL", "WBLB")
 def replica_row(row, widths, dummy=False):
     tie = "VDD" if row is not None and row % 2 == 0 else "VSS"
     parts = [([["ptap", None, "VSS"]], {"width": widths[0], "mirror": True}),
-             (read_stack(), {"pads": ["stack"], "nets": {"qb": tie}, "width": widths[1]})]
+             (replica_stack(tie), {"pads": ["stack"], "width": widths[1]})]
     if dummy:
         # tied to VSS as the data column's dummies are
         nets = {name: "VSS" for name in CELL_TRACKS}
-        tied = {name: "q" for name in ("RWL", "RBL", "qb", "stack")}
+        tied = {name: "q" for name in ("RWL", "RBL", "stack")}
         parts = [(islands, {**options, "nets": {**options.get("nets", {}), **tied}}) for islands, options in parts]
         return Row(parts, CELL_TRACKS, nets, through=set(), dummy=True)
     return Row(parts, CELL_TRACKS, {"RWL": f"RWL{row}"}, through={"RWL", "VDD", "VSS"}, labels={"RWL": f"RWL{row}"})
