@@ -20,7 +20,8 @@ import spice_output as spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROJECT_CELLS = ["canter_timing", "canter_delay_line", "canter_row_decoder", "canter_reference",
-                 "canter_sense_latch", "canter_precharge", "canter_cell_replica", "canter_replica_column"]
+                 "canter_sense_latch", "canter_precharge", "canter_cell_replica"]
+REPLICA = "canter_replica_column"
 THREE = "canter_column3"
 LATCH = "canter_latch_drawn"
 ROWS = model.ROWS
@@ -62,6 +63,10 @@ class Bench:
         self.column = spice.subcircuit(self.netlist_text, THREE)
         if not any(line[0] in "cC" for line in self.column):
             raise Failure(f"{self.netlist} holds no capacitor: the model bench needs the extracted columns")
+        try:
+            spice.subcircuit(self.netlist_text, REPLICA)
+        except ValueError as error:
+            raise Failure(f"{self.netlist}: {error}; the model bench needs the drawn replica's extraction") from None
         self.subcircuits = self.library()
         # the middle column's latch with its drawn parasitics, for the latch's own decks
         self.subcircuits[LATCH] = spice.excerpt(
