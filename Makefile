@@ -71,6 +71,7 @@ unit:
 test: rtl layout check-netlists check-wire unit
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	$(SIGNOFF) run -j $(JOBS) signoff/canter_column.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/canter_replica_column.toml
 
 lock:
 	$(SIGNOFF) lock

@@ -31,7 +31,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - Only the data column is drawn. An extracted data RBL 25 % above the estimate takes the load ratio from 1.4 to 1.12.
      - read margin on the extracted column
      - The replica's extra load is set from the extracted data RBL, and a bench prints the ratio on the extracted netlists.
-     - The replica RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the extracted data RBL; row rbl_ratio (at least 1.55) on the extracted column, 1.68 at ff to 1.91 at ss
+     - The replica column is drawn too, and its MIM capacitor (3.67 um square) brings its extracted RBL to 1.8 times the extracted data RBL; row rbl_ratio (at least 1.55) on the two extractions, 1.69 at ff to 1.92 at ss
    * - DR5
      - With the clock stopped together with RST_N, a synchronised AWAKE stays high and the divider alone draws about 24 uA at ff, 1.95 V, 125 C.
      - breaks standby_leakage
@@ -180,5 +180,5 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR34
      - The model bench measures the drawn latch's decision threshold about 107 mV under VREF with the macro's 470 ps SAE edge, and a read-current sigma of 9.5 % at tt (about 13 % at ss and fs) against the 2.5 % of the sense budget. The model then gives a data bit 10^-8.85 of error probability at tt at the calibrated code and about 10^-5.9 at ss and fs.
      - read errors under mismatch
-     - Not mended yet. A wider read stack or a faster SAE edge at the latch are the levers; one code more of guard gives 10^-12.1 at tt.
-     - model bench (rows model_code and model_error_rate, pending), `make model-sweep` (doc/model_sweep.csv)
+     - Not mended yet. A wider read stack or a faster SAE edge at the latch are the levers; one code more of guard gives 10^-12.1 at tt. With the drawn replica's extraction the model bench gives 10^-9.53 at tt (row met), while the last model sweep, on the schematic replica, gave about 10^-5.9 at ss and fs.
+     - model bench (rows model_code and model_error_rate), `make model-sweep` (doc/model_sweep.csv)

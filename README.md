@@ -2,7 +2,7 @@
 
 Canter is a 256-bit (16 words of 16 bits) synchronous SRAM hard macro for SKY130 built on 8T cells. It times its own reads: at every wake-up a SystemVerilog controller reads a replica column of hard-wired cells at each code of a 3-bit current-starved delay line, keeps the shortest code that reads the replica correctly and adds one code of guard. The delay line fires the sense enable (SAE) of 17 StrongARM sense latches, which compare each single-ended read bitline (RBL) with a gated res_high_po divider at 0.85 VDD. The macro runs from 1.6 to 1.95 V and -40 to 125 C with a 50 MHz clock, and sleeps while RST_N is low.
 
-Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column (16 cells, precharge, write driver and latch) is drawn by a klayout.db layout template, checked by KLayout, Magic and netgen, and every whole-macro bench simulates its extraction in all 16 data columns. The rest of the macro is schematic.
+Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column (16 cells, precharge, write driver and latch) and the replica column are drawn by a klayout.db layout template and checked by KLayout, Magic and netgen. Every whole-macro bench simulates the read column's extraction in all 16 data columns and the replica column's extraction beside them. The rest of the macro is schematic.
 
 ```
  A[3:0] D[15:0] EN WE      CLK      RST_N
@@ -61,7 +61,7 @@ The figures below come from the `.ci/run` on a clean clone of commit 42e88fc (20
 
 The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ff, sf and fs, and not at ss (3 against 3+1): code_sweep reads all eight codes in one transient, and its marginal replica reads decide by small differences in the RBL's history. The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
 
-The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner and then reads one column of the three-column extraction from the clock pin to Q at the model's code. At tt the transistor read gave 2.105 ns and the model 2.104 ns. `make model-sweep` on the same commit gave 0.06 to 0.90 % of access error at the five corners, and calibrated codes 3, 3, 4, 2 and 4 (tt, ss, ff, sf, fs), equal to the checker's but at sf (3). The model's bit error probability at the calibrated code is 10^-8.85 at tt and about 10^-5.9 at ss and fs, set by the read stacks' current mismatch (9.5 % sigma at tt) and the latch's offset; its own row asks for 10^-9 and stands in signoff/pending. doc/datasheet.md carries the curves.
+The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner and then reads one column of the three-column extraction from the clock pin to Q at the model's code. At tt the transistor read gave 2.105 ns and the model 2.104 ns. `make model-sweep` on the same commit gave 0.06 to 0.90 % of access error at the five corners, and calibrated codes 3, 3, 4, 2 and 4 (tt, ss, ff, sf, fs), equal to the checker's but at sf (3). In that run the model's bit error probability at the calibrated code was 10^-8.85 at tt and about 10^-5.9 at ss and fs, set by the read stacks' current mismatch (9.5 % sigma at tt) and the latch's offset. The model bench now reads the drawn replica's extraction too, and `signoff sim signoff/canter.toml model --corner tt` on commit 87b4496 gave 10^-9.53 at code 3 (0.13 % of access error), which meets its own row of 10^-9; the other corners have not been rerun. doc/datasheet.md carries the curves.
 
 The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, and passes KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make drift` (on the circuits of 42e88fc) read every code calibrated at a supply and temperature extreme at the other three with no error (doc/drift.md), `make column-mc` read 90 mismatch samples at tt, ss and fs with no error (doc/column_mc.md, on 0b2f41d), and `make crossings` ran every block bench at seven crossings of the specification's ranges (doc/crossings.md). At ff, 1.6 V and -40 C the crossings found calibration out of codes, which the kit's weak ff model of a 4 to 5 um hvt pfet in the wordline drivers caused; the drivers are now split in two and calibrate to code 3 there. The first read's SAE there is still 13.7 ps late against the 12 ps row and stands in signoff/pending.
 
@@ -78,9 +78,9 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the cont
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller, the vector driver and the layout, and runs the main job, the checkerboard run at tt, printing its figures |
-| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the controller's OpenROAD flow, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
+| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the controller's OpenROAD flow, the unit tests, `signoff run signoff/canter.toml`, `signoff run signoff/canter_column.toml` and `signoff run signoff/canter_replica_column.toml` |
 
-`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners`, `make crossings`, `make model-sweep` and `make standby-temp`.
+`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column and the replica column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners`, `make crossings`, `make model-sweep` and `make standby-temp`.
 
 The datasheet (doc/datasheet.md) is built outside CI. `make standby-temp` runs the standby bench at 1.95 V and -40, 0, 27, 85 and 125 C at tt and ff, two runs at a time, and writes doc/standby_temp.csv. `make datasheet DATASHEET_RUN="clean-clone CI run of <commit>"` types the table of electrical characteristics into the datasheet from the values.csv of a `signoff run` (SPEC_RUN, build/signoff/canter/spec by default), and `make plots` with the same name draws the datasheet's curves into doc/. Only `make plots` needs matplotlib, so CI does not install it.
 
@@ -102,7 +102,7 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Its RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the whole extracted data RBL (about 37 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. A MIM capacitor on its RBL brings the extracted replica RBL to 1.8 times the extracted data RBL (67.4 against 37.5 fF at tt), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
 The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
@@ -110,18 +110,20 @@ The timing block starts each access from a dummy kit flop with D high, clocked o
 
 The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies.
 
+The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place with a substrate tap where the storage halves would be, and the driver gate of each stack is tied to the VDD track in even rows and to the VSS track in odd rows. It has the data column's precharge, latch rows and edge dummies. The write driver's row is left blank and holds the RBL's MIM capacitor (cap_mim_m3_1, 3.67 um square), whose bottom plate goes to the VSS lane and whose top plate reaches the RBL lane through metal 4 and a metal 3 pad. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
+
 ![drawn column](doc/canter_column.png)
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py and canter_row_decoder.sp by scripts/row_decoder.py, the rest is hand-written |
-| layout/ | the klayout.db template of the read column and the script that renders its PNG |
+| layout/ | the klayout.db template of the read and replica columns and the script that renders its PNG |
 | rtl/ | canter_ctrl.sv, the calibration controller |
 | flow/ | ctrl/: the controller's configuration and SDC for the stock OpenROAD flow, and the OpenSTA script of the ctrl_flow bench |
 | model/ | canter_model.py, the model of read timing and bit errors; model_bench.py, the bench that measures its parameters and the transistor read; model_sweep.py for `make model-sweep` |
 | benches/ | ngspice decks, the controller's Icarus testbenches (ctrl_bench.sv, ctrl_reset.sv) and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
 | scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet, with csv_records.py, their shared checked CSV reader |
-| signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), the locked limits' copy and the pending list |
+| signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), canter_replica_column.toml (the drawn replica column, kind analog), the locked limits' copy and the pending list |
 | mc/ | column_mc.toml, the column mismatch run that is too long for CI |
 | runs/ | crossings.toml, the block benches at the crossings of the specification's ranges, outside CI |
 | tests/ | unit tests of the measurement code, test inputs in tests/cases (the checkerboard, inverse and retention vectors), planted faults in tests/faults |

@@ -87,3 +87,12 @@ The first run of the stock OpenROAD flow on the controller put about 3 ns of hol
 
 ## Controller outputs unknown under a reset held by an initialiser
 A first reset test held RST_N low from time 0 by a declaration initialiser. The RTL's clears run on negedge rst_n, which then never happens, so its outputs stayed X until the first clock edge, although the routed netlist's kit flops cleared on the level. The testbenches now drive RST_N from X to low, as a pin does at power-up (design review, DR32).
+
+## Column bench code moved with the drawn replica's first MIM
+The first drawn replica kept the schematic's 3.75 um MIM, and its extracted RBL came to 68.7 fF against 37.5 fF on the data RBL, a ratio of 1.83 at tt where the schematic replica gave 1.79. The column bench's trim search then first passed at code 3 at tt and picked code 4, one code later than on the schematic replica, while code_sweep still first passed at code 2 (signoff sim of rbl_load, column and code_sweep at tt, 2026-12-26). The MIM is now 3.67 um square, which gives 1.80 at tt, and the column bench picks code 3 again.
+
+## Planted replica fault no longer reached the benches
+The fault tests/faults/replica_stack_wide.patch widened the read stack in the replica cell's schematic only. Once the replica column is drawn, every bench simulates its flat extraction, which holds no canter_cell_replica instance, so the patch would have left the model bench unchanged. The patch now widens the replica's read stack in the layout template as well (its own size keys, replica.read and replica.driver), so the drawn replica still matches its schematic, and the fault entry rebuilds the layout.
+
+## Replica passed one code earlier at ss and sf once drawn
+With the drawn replica's extraction in place of the schematic replica, the RBL capacitance ratio stayed as it was (1.80 at tt, 1.92 at ss in rbl_load), yet the column bench's trim search first passed one code earlier at ss (code 2 against 3) and sf (code 1 against 2), and picked codes 3 and 2 there. tt, ff and fs kept their codes (3, 4 and 4). code_sweep moved the same way, with a first pass of 2 at ss (3 in the last CI) and 1 at sf (2 in the last CI), the lower end of row replica_first_pass. The data column still read without error, but at ss its read-of-0 margin at the picked code fell from 126 mV (column bench on the schematic replica, commit 8ef2408) to 51 mV, about 1.3 times the latch's offset sigma. The replica now has the data column's latch parasitics and wiring, and at ss it reads its 0 correctly although its RBL is still 118 mV above VREF when SAE crosses half supply, because its latch decides over the 0.76 ns SAE rise while the RBL falls. Not mended yet. A larger replica load would restore the margin at ss, but it moves the calibrated code at every corner, so it is left for a decision together with the model's error rate (design review, DR34).
