@@ -631,8 +631,8 @@ class ReplicaColumn(Column):
         # top plate, its right edge kept off the VSS lane's via2
         right = vss - cut2 // 2 - rule("capm.via2")
         left, bottom = right - side, middle - side // 2
-        if left < rule("capm.metal3"):
-            raise ValueError(f"MIM of {side} nm does not fit the pitch")
+        if left < rule("capm.metal3") or side < rule("capm.width"):
+            raise ValueError(f"a MIM of {side} nm does not fit the pitch or the width rule")
         box("capm", left, bottom, right, bottom + side)
         enclosure = rule("capm.metal3")
         plate_right = vss + cut2 // 2 + rule("metal3.via2")
