@@ -2,7 +2,7 @@
 
 Canter is a 256-bit (16 words of 16 bits) synchronous SRAM hard macro for SKY130 built on 8T cells. It times its own reads: at every wake-up a SystemVerilog controller reads a replica column of hard-wired cells at each code of a 3-bit current-starved delay line, keeps the shortest code that reads the replica correctly and adds one code of guard. The delay line fires the sense enable (SAE) of 17 StrongARM sense latches, which compare each single-ended read bitline (RBL) with a gated res_high_po divider at 0.85 VDD. The macro runs from 1.6 to 1.95 V and -40 to 125 C with a 50 MHz clock, and sleeps while RST_N is low.
 
-Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column (16 cells, precharge, write driver and latch) is drawn by a klayout.db layout template, checked by KLayout, Magic and netgen, and every whole-macro bench simulates its extraction in all 16 data columns. The rest of the macro is schematic.
+Everything here is transistor level on the sky130 kit under PDK_ROOT, with the controller co-simulated in Icarus through ngspice's d_cosim inside every whole-macro run. The read column (16 cells, precharge, write driver and latch) and the replica column are drawn by a klayout.db layout template and checked by KLayout, Magic and netgen. Every whole-macro bench simulates the read column's extraction in all 16 data columns and the replica column's extraction beside them. The rest of the macro is schematic.
 
 ```
  A[3:0] D[15:0] EN WE      CLK      RST_N
@@ -78,9 +78,9 @@ The tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 for the cont
 | command | what it does |
 |---|---|
 | `make sim` | builds the controller, the vector driver and the layout, and runs the main job, the checkerboard run at tt, printing its figures |
-| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the controller's OpenROAD flow, the unit tests, `signoff run signoff/canter.toml` and `signoff run signoff/canter_column.toml` |
+| `bash .ci/run` | installs what the tests import, then runs `make test`: the controller and driver builds, the layout, the netlist check, the check of the wire figures against a fresh extraction of the column, the controller's OpenROAD flow, the unit tests, `signoff run signoff/canter.toml`, `signoff run signoff/canter_column.toml` and `signoff run signoff/canter_replica_column.toml` |
 
-`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners`, `make crossings`, `make model-sweep` and `make standby-temp`.
+`make sim CORNER=ss` runs another corner. `make netlists` rewrites the generated netlists and decks after an edit of scripts/netlist.py. `make layout` draws the column and the replica column into build/gds, and `make layout-png` renders doc/canter_column.png. Runs too long for CI are make targets whose results are recorded in doc/: `make drift`, `make column-mc`, `make retention-corners`, `make crossings`, `make model-sweep` and `make standby-temp`.
 
 The datasheet (doc/datasheet.md) is built outside CI. `make standby-temp` runs the standby bench at 1.95 V and -40, 0, 27, 85 and 125 C at tt and ff, two runs at a time, and writes doc/standby_temp.csv. `make datasheet DATASHEET_RUN="clean-clone CI run of <commit>"` types the table of electrical characteristics into the datasheet from the values.csv of a `signoff run` (SPEC_RUN, build/signoff/canter/spec by default), and `make plots` with the same name draws the datasheet's curves into doc/. Only `make plots` needs matplotlib, so CI does not install it.
 
@@ -102,7 +102,7 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Its RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the whole extracted data RBL (about 37 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. A MIM capacitor on its RBL brings the extracted replica RBL to 1.8 times the extracted data RBL (67.4 against 37.5 fF at tt), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
 The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
@@ -110,18 +110,20 @@ The timing block starts each access from a dummy kit flop with D high, clocked o
 
 The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies.
 
+The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place with a substrate tap where the storage halves would be, and the driver gate of each stack is tied to the VDD track in even rows and to the VSS track in odd rows. It has the data column's precharge, latch rows and edge dummies. The write driver's row is left blank and holds the RBL's MIM capacitor (cap_mim_m3_1, 3.67 um square), whose bottom plate goes to the VSS lane and whose top plate reaches the RBL lane through metal 4 and a metal 3 pad. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
+
 ![drawn column](doc/canter_column.png)
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file; canter.sp, canter_column.sp and canter_replica_column.sp are typed out by scripts/netlist.py and canter_row_decoder.sp by scripts/row_decoder.py, the rest is hand-written |
-| layout/ | the klayout.db template of the read column and the script that renders its PNG |
+| layout/ | the klayout.db template of the read and replica columns and the script that renders its PNG |
 | rtl/ | canter_ctrl.sv, the calibration controller |
 | flow/ | ctrl/: the controller's configuration and SDC for the stock OpenROAD flow, and the OpenSTA script of the ctrl_flow bench |
 | model/ | canter_model.py, the model of read timing and bit errors; model_bench.py, the bench that measures its parameters and the transistor read; model_sweep.py for `make model-sweep` |
 | benches/ | ngspice decks, the controller's Icarus testbenches (ctrl_bench.sv, ctrl_reset.sv) and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
 | scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet, with csv_records.py, their shared checked CSV reader |
-| signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), the locked limits' copy and the pending list |
+| signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), canter_replica_column.toml (the drawn replica column, kind analog), the locked limits' copy and the pending list |
 | mc/ | column_mc.toml, the column mismatch run that is too long for CI |
 | runs/ | crossings.toml, the block benches at the crossings of the specification's ranges, outside CI |
 | tests/ | unit tests of the measurement code, test inputs in tests/cases (the checkerboard, inverse and retention vectors), planted faults in tests/faults |
