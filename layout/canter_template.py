@@ -135,8 +135,9 @@ def latch_output():
 class Leaf:
     """One leaf: its islands, the tracks and diffusion height inherited from its row, and its width from the column."""
 
-    def __init__(self, islands, tracks, height, width=0, nwell_right=False, nets=None, pads=()):
+    def __init__(self, islands, tracks, height, width=0, nwell_right=False, nets=None, pads=(), twins=()):
         nets = nets or {}
+        self.twins = {net for pair in twins for net in pair}
         self.pads = {nets.get(net, net) for net in pads}
         self.islands = []
         for kind, keys, *names in islands:
@@ -177,13 +178,19 @@ class Leaf:
                     box("contact", x[f"{name}.l"], x[f"{name}.r"], bottom, bottom + rule("contact.size"))
                     self.stubs.append((net, x[f"{name}.l"], x[f"{name}.r"], bottom))
 
+        # A twin's stub runs on up to the highest twin track, so that the stubs of both halves of a
+        # pair cross the same tracks and run beside each other for the same length.
+        def via_top(net):
+            return y[f"track.{self.tracks.index(net)}.b"] + rule("metal1.local_via") + rule("local_via.size")
+
+        twin_top = max((via_top(net) for net in self.twins if net in self.tracks), default=0)
         for net, left, right, bottom in self.stubs:
             if net not in self.tracks:
                 box("local", left, right, bottom - 2 * rule("local.contact_end"), bottom + rule("contact.size") + 2 * rule("local.contact_end"))
                 continue
-            track = y[f"track.{self.tracks.index(net)}.b"]
-            box("local", left, right, bottom - rule("local.contact_end"), track + rule("metal1.local_via") + rule("local_via.size"))
-            box("local_via", left, right, track + rule("metal1.local_via"), track + rule("metal1.local_via") + rule("local_via.size"))
+            top = max(via_top(net), twin_top) if net in self.twins else via_top(net)
+            box("local", left, right, bottom - rule("local.contact_end"), top)
+            box("local_via", left, right, via_top(net) - rule("local_via.size"), via_top(net))
 
         # implants, wells and the poly cut band
         for layer, left, right in self.runs:
@@ -347,9 +354,9 @@ class Leaf:
 class Row:
     """Leaves side by side across the column pitch; draws the metal 1 tracks and their vias."""
 
-    def __init__(self, parts, tracks, nets, through, labels=None, dummy=False):
+    def __init__(self, parts, tracks, nets, through, labels=None, dummy=False, twins=()):
         self.parts, self.tracks, self.nets, self.through = parts, tracks, nets, through
-        self.labels, self.dummy = labels or {}, dummy
+        self.labels, self.dummy, self.twins = labels or {}, dummy, twins
         self.height = max(size(keys if isinstance(keys, str) else keys[0])[0]
                           for islands, _ in parts for kind, keys, *_ in islands if keys)
         self.leaves = self.place([0] * len(parts))
@@ -358,7 +365,7 @@ class Row:
         leaves = []
         for (islands, options), width in zip(self.parts, widths):
             leaves.append(Leaf(islands, self.tracks, self.height, width, options.get("nwell_right", False),
-                               options.get("nets"), options.get("pads", ())))
+                               options.get("nets"), options.get("pads", ()), self.twins))
         return leaves
 
     @property
@@ -402,24 +409,34 @@ class Row:
                 stubs.setdefault(net, []).append((dx + left, dx + right))
             dx += leaf.right
 
+        extents = {}
+        for name in self.tracks:
+            lane = lanes.get(self.nets.get(name, name))
+            if name in self.through or self.dummy:
+                extents[name] = (0, self.pitch)
+                continue
+            ends = [edge for span in stubs.get(name, []) for edge in span]
+            if lane:
+                ends += [lane[0] - rule("via1.enclosure_end") - rule("via1.size"),
+                         lane[1] + rule("via1.enclosure_end") + rule("via1.size")]
+            if ends:
+                extents[name] = (max(min(ends) - 100, rule("metal1.space") // 2),
+                                 min(max(ends) + 100, self.pitch - rule("metal1.space") // 2))
+
+        # twin nets of a matched pair share one extent, so each runs beside the same length of its neighbours
+        for first, second in self.twins:
+            both = extents[first] + extents[second]
+            extents[first] = extents[second] = (min(both), max(both))
+
         y = self.leaves[0].y
         found = []
         for index, name in enumerate(self.tracks):
+            if name not in extents:
+                continue
             net = self.nets.get(name, name)
             bottom, top = y[f"track.{index}.b"], y[f"track.{index}.t"]
-            spans = stubs.get(name, [])
             lane = lanes.get(net)
-            if name in self.through or self.dummy:
-                left, right = 0, self.pitch
-            else:
-                ends = [edge for span in spans for edge in span]
-                if lane:
-                    ends += [lane[0] - rule("via1.enclosure_end") - rule("via1.size"),
-                             lane[1] + rule("via1.enclosure_end") + rule("via1.size")]
-                if not ends:
-                    continue
-                left = max(min(ends) - 100, rule("metal1.space") // 2)
-                right = min(max(ends) + 100, self.pitch - rule("metal1.space") // 2)
+            left, right = extents[name]
             put("metal1", left, bottom, right, top, 0)
             if lane:
                 middle = (lane[0] + lane[1]) // 2
@@ -454,23 +471,34 @@ def cell_row(row, dummy=False):
                labels={"WWL": f"WWL{row}", "RWL": f"RWL{row}"})
 
 
+# The latch rows stack each pair's tracks mirrored about SAE, between two quiet tracks, so both
+# halves of a pair see the same neighbours. The input row keeps RBL, VREF and the tail outside a
+# VSS shield on either side of dia, SAE and dib: no single track sits equally far from both drains.
+SHIELDS = {"shield.lower": "VSS", "shield.upper": "VSS"}
+
+
 def periphery_rows():
     """Bottom to top: latch output, regeneration and input tiers, write driver, precharge."""
     controls = {"VDD", "VSS", "SAE", "VREF", "WEN", "PREB"}
+    shielded = controls | set(SHIELDS)
     return [
-        Row([(latch_output(), {})], ["outa", "outb", "qn", "Q", "VDD", "VSS"], {}, controls, {"Q": "Q"}),
-        Row([(latch_regeneration(), {})], ["dia", "dib", "outa", "outb", "SAE", "VDD", "VSS"], {}, controls),
-        Row([(latch_input(), {})], ["tail", "dia", "dib", "RBL", "VREF", "SAE", "VDD", "VSS"], {}, controls,
-            {"VREF": "VREF", "SAE": "SAE"}),
+        Row([(latch_output(), {})], ["Q", "outa", "outb", "qn", "VDD", "VSS"], {}, controls, {"Q": "Q"},
+            twins=[("outa", "outb"), ("Q", "qn")]),
+        Row([(latch_regeneration(), {})], ["shield.lower", "outa", "dia", "SAE", "dib", "outb", "VDD", "VSS"],
+            SHIELDS, shielded, twins=[("outa", "outb"), ("dia", "dib")]),
+        Row([(latch_input(), {})],
+            ["shield.lower", "dia", "SAE", "dib", "shield.upper", "tail", "RBL", "VREF", "VDD", "VSS"],
+            SHIELDS, shielded, {"VREF": "VREF", "SAE": "SAE"}, twins=[("dia", "dib")]),
         Row([(write_driver(), {})], ["WBL", "WBLB", "db", "D", "WEN", "VDD", "VSS"], {}, controls,
             {"D": "D", "WEN": "WEN"}),
         Row([(precharge(), {})], ["RBL", "PREB", "VDD", "VSS"], {}, controls, {"PREB": "PREB"}),
     ]
 
 
-# Metal 2 lanes, a group from each edge. The RBL lane sits near the read stacks between its
-# column's own VSS and VDD lanes, at a wider space than the rule, because its load sets the read time.
-LEFT_LANES = ["WBL", "SAE", "dia", "dib", "outa", "outb"]
+# Metal 2 lanes, a group from each edge. The latch's lanes are mirrored about SAE. The RBL lane sits
+# near the read stacks between its column's own VSS and VDD lanes, at a wider space than the rule,
+# because its load sets the read time.
+LEFT_LANES = ["WBL", "outa", "dia", "SAE", "dib", "outb"]
 RIGHT_LANES = ["VDD", "RBL", "VSS", "WBLB"]
 RBL_SPACE = 8 * rule("metal2.space")
 
