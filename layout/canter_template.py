@@ -474,6 +474,7 @@ def cell_row(row, dummy=False):
 # The latch rows stack each pair's tracks mirrored about SAE, between two quiet tracks, so both
 # halves of a pair see the same neighbours. The input row keeps RBL, VREF and the tail outside a
 # VSS shield on either side of dia, SAE and dib: no single track sits equally far from both drains.
+# VREF, decoupled by 2 pF, runs between the tail and the floating RBL, which the tail's fall would kick.
 SHIELDS = {"shield.lower": "VSS", "shield.upper": "VSS"}
 
 
@@ -487,7 +488,7 @@ def periphery_rows():
         Row([(latch_regeneration(), {})], ["shield.lower", "outa", "dia", "SAE", "dib", "outb", "VDD", "VSS"],
             SHIELDS, shielded, twins=[("outa", "outb"), ("dia", "dib")]),
         Row([(latch_input(), {})],
-            ["shield.lower", "dia", "SAE", "dib", "shield.upper", "tail", "RBL", "VREF", "VDD", "VSS"],
+            ["shield.lower", "dia", "SAE", "dib", "shield.upper", "tail", "VREF", "RBL", "VDD", "VSS"],
             SHIELDS, shielded, {"VREF": "VREF", "SAE": "SAE"}, twins=[("dia", "dib")]),
         Row([(write_driver(), {})], ["WBL", "WBLB", "db", "D", "WEN", "VDD", "VSS"], {}, controls,
             {"D": "D", "WEN": "WEN"}),

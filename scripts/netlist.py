@@ -20,7 +20,7 @@ CLOCK_PINS = 23               # flops and latches on the interface's clkbuf_4
 COLUMN_SAE_FF = 11.6
 COLUMN_PREB_FF = 4.5
 COLUMN_RWL_FF = 3.9
-COLUMN_RBL_FF = 30.8
+COLUMN_RBL_FF = 31.2
 
 # The replica column is not drawn: its RBL and wordlines carry the drawn data column's wire, and a
 # MIM capacitor brings its RBL to 1.8 times a whole data RBL (benches/rbl_load.sp prints the ratio).

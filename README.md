@@ -102,7 +102,7 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Its RBL carries the drawn data RBL's extracted wire (30.8 fF) and a MIM capacitor that brings it to 1.8 times the whole extracted data RBL (about 37 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Its RBL carries the drawn data RBL's extracted wire (31.2 fF) and a MIM capacitor that brings it to 1.8 times the whole extracted data RBL (about 37 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
 The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
