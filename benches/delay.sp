@@ -32,16 +32,16 @@ xdly6 in6 lo6 hi6 hi6 sae6 vdd 0 canter_delay_line
 xtie7 0 0 vdd vdd hi7 lo7 sky130_fd_sc_hd__conb_1
 xdly7 in7 hi7 hi7 hi7 sae7 vdd 0 canter_delay_line
 
-* SAE load of the macro: 17 latch clocks (about 4 fF each), the drawn columns' SAE wire (11.6 fF
-* each, extracted) and the tree's wire (30 fF), about 285 fF
-csae0 sae0 0 285f
-csae1 sae1 0 285f
-csae2 sae2 0 285f
-csae3 sae3 0 285f
-csae4 sae4 0 285f
-csae5 sae5 0 285f
-csae6 sae6 0 285f
-csae7 sae7 0 285f
+* SAE load of the macro: 17 latch clocks (about 4 fF each), the drawn columns' SAE wire (13.5 fF
+* each, extracted) and the tree's wire (30 fF), about 315 fF
+csae0 sae0 0 315f
+csae1 sae1 0 315f
+csae2 sae2 0 315f
+csae3 sae3 0 315f
+csae4 sae4 0 315f
+csae5 sae5 0 315f
+csae6 sae6 0 315f
+csae7 sae7 0 315f
 
 .save v(in0) v(sae0) v(in1) v(sae1) v(in2) v(sae2) v(in3) v(sae3) v(in4) v(sae4) v(in5) v(sae5) v(in6) v(sae6) v(in7) v(sae7)
 .tran 5p 12n

@@ -10,8 +10,8 @@ vin in_src 0 pwl(0 0 1n 0 1.1n {vdd} 10n {vdd} 10.1n 0 21n 0 21.1n {vdd} 30n {vd
 .include benches/macro_sae.sp
 
 * SAE load beside the drawn column's own: 16 latch clocks of 3.3 fF (15 data columns and the
-* replica), their drawn SAE wire and the tree (benches/other_columns.sp), about 257 fF
-csae sae 0 257f
+* replica), their drawn SAE wire and the tree (benches/other_columns.sp), about 285 fF
+csae sae 0 285f
 
 * The column precharges its own RBL until 0.5 ns, then leaves it floating for the read of 1.
 * For the read of 0 a switch holds the RBL 60 mV under VREF and opens 0.5 ns before DLY_IN rises.

@@ -9,8 +9,8 @@ vin in_src 0 pwl(0 0 1n 0 1.1n {vdd})
 .include benches/macro_sae.sp
 
 * SAE load beside the drawn column's own: 16 latch clocks of 3.3 fF (15 data columns and the
-* replica), their drawn SAE wire and the tree (benches/other_columns.sp), about 257 fF
-csae sae 0 257f
+* replica), their drawn SAE wire and the tree (benches/other_columns.sp), about 285 fF
+csae sae 0 285f
 
 xcol low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low
@@ -38,7 +38,7 @@ set num_threads=1
 setplot const
 let half = vdd_level/2
 let q_level = 0.1*vdd_level
-let span = 0.3
+let span = 0.2
 let low = -span
 let high = span
 let middle = low
@@ -66,8 +66,8 @@ let decide = stop - 20p
 setplot const
 
 * Up is Q above a tenth of the supply, so a latch left part way counts as a 1 at every step alike.
-* Steps 0 and 1 try the ends of the span, 11 more halve it to 0.3 mV.
-dowhile step lt 13
+* Steps 0 and 1 try the ends of the span, 9 more halve it to 0.8 mV.
+dowhile step lt 11
   let level = vref_now + middle
   alter vrbl dc = $&level
   tran 10p $&stop

@@ -66,7 +66,7 @@ xdel dly_in code0 code1 code2 sae vdd 0 canter_delay_line
 xref awake vref vdd 0 canter_reference
 
 * 17 columns' precharge, RBL and sense latch with its Q driver; SAE and PREB carry the drawn
-* columns' wire (11.6 and 4.5 fF each, extracted) and the trees' 30 fF
+* columns' wire (13.5 and 4.5 fF each, extracted) and the trees' 30 fF
 xpre0 preb rbl0 vdd canter_precharge
 crbl0 rbl0 0 20f
 xsa0 sae rbl0 vref q0 vdd 0 canter_sense_latch
@@ -135,7 +135,7 @@ xpre16 preb rbl16 vdd canter_precharge
 crbl16 rbl16 0 20f
 xsa16 sae rbl16 vref q16 vdd 0 canter_sense_latch
 xbq16 q16 0 0 vdd vdd qo16 sky130_fd_sc_hd__buf_2
-csae sae 0 216f
+csae sae 0 246f
 cpreb preb 0 102f
 
 * estimated wire on the enables

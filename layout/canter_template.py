@@ -38,7 +38,7 @@ SIZES = {
     "precharge": (0.84, 0.15),
     "write.inverter_p": (0.42, 0.15), "write.inverter_n": (0.42, 0.15),
     "write.enable": (1.0, 0.15), "write.data": (1.0, 0.15), "write.pull_up": (0.42, 0.15),
-    "latch.tail": (1.0, 0.15), "latch.input": (1.0, 0.15), "latch.cross_n": (1.5, 0.3),
+    "latch.tail": (1.0, 0.15), "latch.input": (4.0, 0.15), "latch.cross_n": (1.5, 0.3),
     "latch.cross_p": (1.5, 0.3), "latch.reset": (0.42, 0.15),
     "latch.set_p": (0.42, 0.15), "latch.set_n": (0.42, 0.15),
 }

@@ -17,7 +17,7 @@ CLOCK_PINS = 23               # flops and latches on the interface's clkbuf_4
 # Wire of one drawn column, each net's capacitance summed over the extraction (build/extracted/
 # canter_column.spice, RWL the largest of the 16 rows); `make check-wire` (scripts/wire_loads.py)
 # fails when the extraction no longer gives these figures.
-COLUMN_SAE_FF = 11.6
+COLUMN_SAE_FF = 13.5
 COLUMN_PREB_FF = 4.5
 COLUMN_RWL_FF = 3.9
 COLUMN_RBL_FF = 31.2
