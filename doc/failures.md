@@ -96,3 +96,15 @@ With the mirrored input row, the tail track ran next to the RBL track (0.79 fF).
 
 ## Latch threshold moved with the reference's sag
 The first latch_threshold compared the drawn latch with the reference's own VREF while the other 16 latches fired on the same SAE. With a 4/0.15 input pair each latch takes about 8 fC from VREF, and the reference's 12 kOhm and 2 pF sagged enough to put the stiff-RBL flip point 35 mV under VREF at tt; against an ideal VREF the same latch flipped 2 mV above it. The bench now compares against a stiff VREF, so its rows judge the latch's own balance, and it prints the reference's sag under the other latches (vref_sag_mv). The read benches keep the reference and carry both kicks.
+
+## Latch offset of 33 mV sigma on the drawn latch
+Measured on the drawn latch under the macro's SAE edge (latch_offset, 30 fixed-seed samples at tt, stiff RBL), the 1.0/0.15 input pair with 1.5/0.3 cross-coupled devices gave 33.3 mV of offset sigma against the 12 mV of the sense budget. The input pair was widened in three attempts with the rest of the latch kept:
+
+| input pair | offset sigma | kick on the floating RBL | decision, read of 1 and of 0 at 60 mV |
+|---|---|---|---|
+| 1.0/0.15 (before) | 33.3 mV | 63 mV | 603 and 801 ps |
+| 4/0.15 | 9.5 mV | 184 mV | 665 and 796 ps |
+| 3/0.15 | 12.8 mV | 147 mV | 629 and 770 ps |
+| 3.5/0.15 | 10.9 mV | not run | not run |
+
+The latch keeps 4/0.15, since a 30-sample sigma can read up to 1.28 times low and 3.5/0.15 would leave 10 % of room. Its price is the kick: the pair's gate charge pulls the column's floating RBL down by about 180 mV at tt when the tail falls, which a read of 1 must carry and a read of 0 gains, and the 17 latches together take the reference down by the sag that latch_threshold prints. The read-of-1 rows now ask for 4 sigma of 9.54 mV plus the neighbour droop (39 mV).
