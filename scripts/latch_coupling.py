@@ -33,10 +33,13 @@ def main():
         near_a, near_b = spice.capacitances(lines, first), spice.capacitances(lines, second)
         print(f"\nneighbours of {first} and {second} (fF)")
         swap = {first: second, second: first}
-        for net in sorted(set(near_a) | set(near_b), key=lambda net: -(near_a.get(net, 0) + near_b.get(net, 0))):
-            a = near_a.get(net, 0.0) * 1e15
-            b = near_b.get(swap.get(net, net), 0.0) * 1e15
-            print(f"  {net:12} {a:8.3f} {b:8.3f}   (b to {swap.get(net, net)})")
+        for other in sorted(set(near_a) | set(near_b), key=lambda other: -(near_a.get(other, 0) + near_b.get(other, 0))):
+            if other in swap:
+                continue
+            a = near_a.get(other, 0.0) * 1e15
+            b = near_b.get(swap.get(other, other), 0.0) * 1e15
+            print(f"  {other:14} {a:8.3f} {b:8.3f}   (b to {swap.get(other, other)})")
+        print(f"  {'each other':14} {near_a.get(second, 0.0) * 1e15:8.3f}")
 
 
 if __name__ == "__main__":
