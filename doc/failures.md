@@ -89,7 +89,7 @@ The first run of the stock OpenROAD flow on the controller put about 3 ns of hol
 A first reset test held RST_N low from time 0 by a declaration initialiser. The RTL's clears run on negedge rst_n, which then never happens, so its outputs stayed X until the first clock edge, although the routed netlist's kit flops cleared on the level. The testbenches now drive RST_N from X to low, as a pin does at power-up (design review, DR32).
 
 ## Drawn latch flipped 105 mV under VREF
-The first drawn latch ran its metal 2 lanes as WBL, SAE, dia, dib, outa, outb and stacked its tracks with outb beside the full-width SAE track, so the extraction gave 1.63 fF from SAE to outb against 0.19 fF to outa, and 0.94 fF from RBL to dib against 0.11 fF to dia. latch_threshold put its flip point 109 mV under VREF under the macro's SAE edge and 172 mV under a 100 ps edge (tt, the old template with the new bench). The template now mirrors the latch about SAE: lanes outa, dia, SAE, dib, outb, each pair's tracks stacked outa, dia, SAE, dib, outb between VSS and VDD tracks, the two twins of a pair drawn over one extent, and every twin stub carried up to the same height. In the input row, RBL, VREF and the tail sit above a second VSS shield. SAE then couples 0.96 and 0.99 fF to outa and outb and 2.23 and 2.18 fF to dia and dib, and the flip point moved to 6 mV under VREF under either edge, within 6 mV at tt, ss and ff.
+The first drawn latch ran its metal 2 lanes as WBL, SAE, dia, dib, outa, outb and stacked its tracks with outb beside the full-width SAE track, so the extraction gave 1.63 fF from SAE to outb against 0.19 fF to outa, and 0.94 fF from RBL to dib against 0.11 fF to dia. latch_threshold put its flip point 109 mV under VREF under the macro's SAE edge and 172 mV under a 100 ps edge (tt, the old template with the new bench). The template now mirrors the latch about SAE: lanes outa, dia, SAE, dib, outb, each pair's tracks stacked outa, dia, SAE, dib, outb between VSS and VDD tracks, the two twins of a pair drawn over one extent, and every twin stub carried up to the same height. In the input row, RBL, VREF and the tail sit above a second VSS shield. SAE then couples 0.96 and 0.99 fF to outa and outb and 2.23 and 2.18 fF to dia and dib, and with the 1.0/0.15 pair the flip point came within 9 mV of VREF under both edges at tt, ss and ff. With the 4/0.15 pair that the latch has now, it is 1 to 4 mV above VREF there.
 
 ## Latch tail beside the floating RBL
 With the mirrored input row, the tail track ran next to the RBL track (0.79 fF). The tail falls by about a volt when SAE rises, so it added to the input pair's kick on the floating RBL. VREF, which sits on 2 pF, now runs between them, and the kick on the column's RBL fell from 84 to 63 mV at tt with the 1.0/0.15 pair (latch bench).
