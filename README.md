@@ -104,11 +104,11 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. A MIM capacitor on its RBL brings the extracted replica RBL to 1.8 times the extracted data RBL (67.4 against 37.5 fF at tt), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
-The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
+The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. Its 4/0.15 input pair holds the drawn latch's offset sigma to 9.5 mV under the macro's SAE edge, and its gate charge kicks the floating RBL by about 180 mV when SAE rises. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
-The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its driver carries 17 latches, the drawn columns' SAE wire (13.1 fF each) and the tree, about 330 fF.
+The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its driver carries 17 latches, the drawn columns' SAE wire (13.5 fF each) and the tree, about 335 fF.
 
-The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies.
+The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction.
 
 The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place with a substrate tap where the storage halves would be, and the driver gate of each stack is tied to the VDD track in even rows and to the VSS track in odd rows. It has the data column's precharge, latch rows and edge dummies. The write driver's row is left blank and holds the RBL's MIM capacitor (cap_mim_m3_1, 3.67 um square), whose bottom plate goes to the VSS lane and whose top plate reaches the RBL lane through metal 4 and a metal 3 pad. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
 

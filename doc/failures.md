@@ -111,3 +111,24 @@ The fault tests/faults/replica_stack_wide.patch widened the read stack in the re
 
 ## Replica passed one code earlier at ss and sf once drawn
 With the drawn replica's extraction in place of the schematic replica, the RBL capacitance ratio stayed as it was (1.80 at tt, 1.92 at ss in rbl_load), yet the column bench's trim search first passed one code earlier at ss (code 2 against 3) and sf (code 1 against 2), and picked codes 3 and 2 there. tt, ff and fs kept their codes (3, 4 and 4). code_sweep moved the same way, with a first pass of 2 at ss (3 in the last CI) and 1 at sf (2 in the last CI), the lower end of row replica_first_pass. The data column still read without error, but at ss its read-of-0 margin at the picked code fell from 126 mV (column bench on the schematic replica, commit 8ef2408) to 51 mV, about 1.3 times the latch's offset sigma. The replica now has the data column's latch parasitics and wiring, and at ss it reads its 0 correctly although its RBL is still 118 mV above VREF when SAE crosses half supply, because its latch decides over the 0.76 ns SAE rise while the RBL falls. Not mended yet. A larger replica load would restore the margin at ss, but it moves the calibrated code at every corner, so it is left for a decision together with the model's error rate (design review, DR34).
+
+## Drawn latch flipped 105 mV under VREF
+The first drawn latch ran its metal 2 lanes as WBL, SAE, dia, dib, outa, outb and stacked its tracks with outb beside the full-width SAE track, so the extraction gave 1.63 fF from SAE to outb against 0.19 fF to outa, and 0.94 fF from RBL to dib against 0.11 fF to dia. latch_threshold put its flip point 109 mV under VREF under the macro's SAE edge and 172 mV under a 100 ps edge (tt, the old template with the new bench). The template now mirrors the latch about SAE: lanes outa, dia, SAE, dib, outb, each pair's tracks stacked outa, dia, SAE, dib, outb between VSS and VDD tracks, the two twins of a pair drawn over one extent, and every twin stub carried up to the same height. In the input row, RBL, VREF and the tail sit above a second VSS shield. SAE then couples 0.96 and 0.99 fF to outa and outb and 2.23 and 2.18 fF to dia and dib, and with the 1.0/0.15 pair the flip point came within 9 mV of VREF under both edges at tt, ss and ff. With the 4/0.15 pair that the latch has now, it is 1 to 4 mV above VREF there.
+
+## Latch tail beside the floating RBL
+With the mirrored input row, the tail track ran next to the RBL track (0.79 fF). The tail falls by about a volt when SAE rises, so it added to the input pair's kick on the floating RBL. VREF, which sits on 2 pF, now runs between them, and the kick on the column's RBL fell from 84 to 63 mV at tt with the 1.0/0.15 pair (latch bench).
+
+## Latch threshold moved with the reference's sag
+The first latch_threshold compared the drawn latch with the reference's own VREF while the other 16 latches fired on the same SAE. With a 4/0.15 input pair each latch takes about 8 fC from VREF, and the reference's 12 kOhm and 2 pF sagged enough to put the stiff-RBL flip point 35 mV under VREF at tt; against an ideal VREF the same latch flipped 2 mV above it. The bench now compares against a stiff VREF, so its rows judge the latch's own balance, and it prints the reference's sag under the other latches (vref_sag_mv). The read benches keep the reference and carry both kicks.
+
+## Latch offset of 33 mV sigma on the drawn latch
+Measured on the drawn latch under the macro's SAE edge (latch_offset, 30 fixed-seed samples at tt, stiff RBL), the 1.0/0.15 input pair with 1.5/0.3 cross-coupled devices gave 33.3 mV of offset sigma against the 12 mV of the sense budget. The input pair was widened in three attempts with the rest of the latch kept:
+
+| input pair | offset sigma | kick on the floating RBL | decision, read of 1 and of 0 at 60 mV |
+|---|---|---|---|
+| 1.0/0.15 (before) | 33.3 mV | 63 mV | 603 and 801 ps |
+| 4/0.15 | 9.5 mV | 184 mV | 665 and 796 ps |
+| 3/0.15 | 12.8 mV | 147 mV | 629 and 770 ps |
+| 3.5/0.15 | 10.9 mV | not run | not run |
+
+The latch keeps 4/0.15, since a 30-sample sigma can read up to 1.28 times low and 3.5/0.15 would leave 10 % of room. Its price is the kick: the pair's gate charge pulls the column's floating RBL down by about 180 mV at tt when the tail falls, which a read of 1 must carry and a read of 0 gains, and the 17 latches together take the reference down by the sag that latch_threshold prints. The read-of-1 rows now ask for 4 sigma of 9.54 mV plus the neighbour droop (39 mV).
