@@ -387,12 +387,13 @@ def test_replica_latch_garbled_fails():
         model_bench.replica_latch(broken, schematic, "netlist.spice")
     with pytest.raises(model_bench.Failure):
         model_bench.replica_latch(flat.split("* the same latch")[0].replace("xsa_", "ysa_"), schematic, "netlist.spice")
-    doubled = schematic.replace("xsa SAE rbl VREF rep_latch VDD VSS canter_sense_latch",
-                                "xsa SAE rbl VREF rep_latch VDD VSS canter_sense_latch\nxsb SAE rbl VREF q2 VDD VSS canter_sense_latch")
+    latch = "xsa SAE rbl VREF REP_Q VDD VSS canter_sense_latch"
+    assert latch in schematic
+    doubled = schematic.replace(latch, latch + "\nxsb SAE rbl VREF q2 VDD VSS canter_sense_latch")
     with pytest.raises(model_bench.Failure):
         model_bench.replica_latch("", doubled, "netlist.spice")
     with pytest.raises(model_bench.Failure):
-        model_bench.replica_latch("", schematic.replace("rep_latch VDD VSS canter_sense_latch", "rep_latch VDD canter_sense_latch"),
+        model_bench.replica_latch("", schematic.replace("REP_Q VDD VSS canter_sense_latch", "REP_Q VDD canter_sense_latch"),
                                   "netlist.spice")
 
 
