@@ -43,10 +43,11 @@ xs3n S3 R2 F3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xs3l F3 R2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l2} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3g F3 CODE2B VSS VSS sky130_fd_pr__nfet_01v8 w={wleg} l=0.15 ad={wleg*0.29} as={wleg*0.29} pd={2*(wleg+0.29)} ps={2*(wleg+0.29)}
 
-* SAE driver, 17 latch clocks, the drawn columns' SAE wire (13 fF each) and the tree, about
-* 330 fF. At 3.36/1.68 it fired SAE so late that code 0 passed on the replica at tt; at 6.72/3.36
-* the first pass moved to 3 at tt and 4 at ss. The line keeps standard-Vt pfets because they
+* SAE driver, 17 latch clocks, the drawn columns' SAE wire (13.5 fF each) and the tree, about
+* 340 fF. A later SAE lets the replica pass at a lower code. With the 4/0.15 input pairs, whose
+* kick helps every read of 0, and the drawn replica, 5.04/2.52 let code 0 pass at tt; 6.72/3.36
+* puts the first pass at 2 and 8.4/4.2 at 3. The line keeps standard-Vt pfets because they
 * drive its rising edges; the three that are off in standby leak about 2 uA at ff, 125 C.
-xd2p SAE S3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xd2n SAE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xd2p SAE S3 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xd2n SAE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends canter_delay_line
