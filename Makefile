@@ -97,8 +97,9 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/canter_template.py
 	$(LAYOUT_PYTHON) layout/canter_template.py --out build/gds
 
-layout-png: build/gds/canter_column.gds
-	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/canter_column.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+layout-png: build/gds/canter_column.gds build/gds/canter_replica_column.gds
+	klayout -zz -r layout/snapshot.py -rd gds=build/gds/canter_column.gds -rd png=doc/canter_column.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	klayout -zz -r layout/snapshot.py -rd gds=build/gds/canter_replica_column.gds -rd png=doc/canter_replica_column.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # DR3 outside CI for time: 30 mismatch samples of the column deck at tt, ss and fs (about 225 CPU minutes)
 column-mc: rtl layout
@@ -106,7 +107,7 @@ column-mc: rtl layout
 
 # Each block's shortest bench once at the crossings of the specification's ranges (runs/crossings.toml),
 # outside CI; every bench's output goes to build/crossings, failures too, and doc/crossings.md records them
-CROSS_BENCHES := hnm cell_write decoder rbl_load latch reference delay timing recovery ctrl_cosim code_sweep column
+CROSS_BENCHES := hnm cell_write decoder rbl_load latch latch_threshold reference delay timing recovery ctrl_cosim code_sweep column
 CROSS_CORNERS := ss_cold_high,ff_hot_low,ff_cold_low,sf_hot,fs_cold,ss_passives_low,ff_passives_high
 
 crossings: rtl layout

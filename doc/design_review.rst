@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges.
+The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model.
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +182,18 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - read errors under mismatch
      - Not mended yet. A wider read stack or a faster SAE edge at the latch are the levers; one code more of guard gives 10^-12.1 at tt. With the drawn replica's extraction the model bench gives 10^-9.53 at tt (row met), while the last model sweep, on the schematic replica, gave about 10^-5.9 at ss and fs.
      - model bench (rows model_code and model_error_rate), `make model-sweep` (doc/model_sweep.csv)
+   * - DR35
+     - The drawn latch's metal 2 lanes ran WBL, SAE, dia, dib, outa, outb, so SAE coupled 1.63 fF to outb and 0.19 fF to outa, and the drawn latch flipped at RBL = VREF - 105 mV under the macro's SAE edge and VREF - 165 mV under a 100 ps edge, where the schematic latch flips at VREF - 5 mV. The replica column held the schematic latch, so calibration tuned on a latch about 100 mV more ready to read a 0 than any data latch. latch_offset and the read-of-1 row's 4 sigma came from the schematic latch under a 100 ps edge.
+     - read margin of every data column
+     - The latch rows are mirrored about SAE (lanes outa, dia, SAE, dib, outb, each pair's tracks stacked the same way between VSS shields), which gives 0.96 and 0.99 fF from SAE to outa and outb. The replica column is drawn from the same template, so its latch is the data latch. The latch benches run on the drawn column's latch with the delay line's SAE edge into the macro's load. There the 1.0/0.15 input pair gave 33 mV of offset sigma, and a 4/0.15 pair gives 9.5 mV. Its larger kick on the floating RBL (184 mV at tt) helps every read of 0, so the SAE driver went from 5.04/2.52 to 6.72/3.36 to keep codes 0 and 1 failing at tt.
+     - latch_threshold (project rows latch_threshold_macro and latch_threshold_fast, within 20 mV of VREF at tt, ss and ff: 1.2 to 3.5 mV), latch_offset (row latch_offset_sigma, 12 mV), signoff/canter_replica_column.toml (DRC, LVS, extraction and the replica's own reads), rbl_ratio on both extracted RBLs, code_sweep and column on the drawn replica
    * - DR36
      - The model gave the replica the drawn data latch's threshold (-107 mV at tt), while the macro's replica latch is schematic and flips at about -1 mV, so the model's calibration was not the macro's. Its 10^-8.85 a bit at tt was a 5.9-sigma tail of sigmas from 30 samples, whose 90 % band (0.83 to 1.28 times) moves it from 10^-12.5 to 10^-5.8. A mismatch error is fixed on a die, so a bit's probability does not say how many macros carry a bit that always reads wrong.
      - the model's error figure decides nothing
-     - The replica's threshold and aperture come from the replica column's own latch (the netlist's replica column if it holds one, else the schematic), the read-current sigma from 400 stacks and each latch's offset sigma from 60 samples. The model spreads the calibrated code by the replica's own cell and latch mismatch, and gives the share of dies with a bit that reads wrong, with the band of the sample counts: 0.031 ppm at tt (0.0004 to 2.8), 6.7 ppm at ss (0.36 to 133) and 2,130 ppm at fs (270 to 13,800), against 0.25 ppm. Not mended: the replica's latch is still the schematic one, about 70 to 130 mV more ready to read a 0 than the drawn data latch (DR35).
-     - model bench (project rows model_die_fail at tt and model_die_fail_slow at ss, the latter pending; the replica fault is judged on model_die_fail), `make model-sweep` (doc/model_die.csv)
+     - The replica's threshold and aperture come from the replica column's own latch (the netlist's replica column if it holds one, else the schematic), the read-current sigma from 400 stacks and each latch's offset sigma from 60 samples. The model spreads the calibrated code by the replica's own cell and latch mismatch, and gives the share of dies with a bit that reads wrong, with the band of the sample counts: 0.031 ppm at tt (0.0004 to 2.8), 6.7 ppm at ss (0.36 to 133) and 2,130 ppm at fs (270 to 13,800), against 0.25 ppm. With the drawn replica and the mirrored latch (DR35) the model bench gives 1.4 x 10^-7 ppm at tt and 0.13 ppm at ss (signoff sim on 89a41b9).
+     - model bench (project row model_die_fail at tt and ss), `make model-sweep` (doc/model_die.csv)
+   * - DR37
+     - The latch row is 15.12 um wide and sets the pitch of every row, so each 8T cell takes 76 um2 (15.12 x 5.05 um), the column about 111 um2 a bit with its periphery, and the data RBL carries 31 fF of wire against the 12 fF planned.
+     - area, RBL load, read speed and read current
+     - Not mended in this step. The cell at its own pitch with the periphery folded into more rows changes every extracted load, so the replica's MIM, the delay line and every row have to be taken again on the new extraction.
+     - pending cell_pitch

@@ -59,6 +59,8 @@ TITLES = {
     "sae_first_read": "SAE of a first read against a back-to-back read",
     "sae_runt": "SAE runt after a read",
     "latch_offset_sigma": "Sense latch offset sigma",
+    "latch_threshold_macro": "Sense latch flip point against VREF, the macro's SAE edge",
+    "latch_threshold_fast": "Sense latch flip point against VREF, a 100 ps SAE edge",
     "rbl_ratio": "Replica to data RBL capacitance",
     "calibrated_code": "Calibrated code",
     "standby_periphery_share": "Standby current, periphery alone",
@@ -71,7 +73,6 @@ TITLES = {
     "model_code": "Calibrated code predicted by the model",
     "model_error_rate": "Bit error probability at the calibrated code, log10",
     "model_die_fail": "Dies with a bit that reads wrong, model",
-    "model_die_fail_slow": "Dies with a bit that reads wrong, model, slow corner",
 }
 
 

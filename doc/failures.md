@@ -101,7 +101,7 @@ The model bench took the read stacks' current sigma and the drawn latch's offset
 Every deck of a bench includes the same header, whose seed is 1, so two mismatch decks with the same devices in the same order draw the same samples. Splitting the latch offset search into decks of ten latches, which cut its CPU from 207 to about 80 s at tt, would have repeated one set of ten samples in every deck. Each mismatch deck now carries a seed of its own ahead of the header (ngspice keeps the first seed it reads), and the bench fails if two decks return the same offsets.
 
 ## Replica fault inside the model's code row
-With the replica's own latch threshold in the model, the planted fault of a replica read stack twice as wide calibrated to code 2 by the model at tt (signoff sim of the model bench on the patched tree of 176d35b), inside the 2 to 4 of row model_code, so that row no longer caught it. The share of failing dies caught it (2.95 ppm against 0.25), and the fault is now judged on model_die_fail. That row holds tt alone, and the slow corner has its own row (model_die_fail_slow), because a fault must fail a row that passes without it.
+With the replica's own latch threshold in the model, and the replica still schematic, the planted fault of a replica read stack twice as wide calibrated to code 2 by the model at tt (signoff sim of the model bench on the patched tree of 176d35b), inside the 2 to 4 of row model_code, so that row no longer caught it. Once the replica was drawn and its stack widened in the template as well, the patched tree calibrates to code 1 by the model at tt, and model_code catches the fault again (signoff sim of the model bench on a patched copy of 89a41b9). The share of failing dies does not catch it there (under 10^-12 ppm), because the wider stack moves every die's code down together and the guard code still covers the data columns at tt. The fault stays judged on model_code.
 
 ## Column bench code moved with the drawn replica's first MIM
 The first drawn replica kept the schematic's 3.75 um MIM, and its extracted RBL came to 68.7 fF against 37.5 fF on the data RBL, a ratio of 1.83 at tt where the schematic replica gave 1.79. The column bench's trim search then first passed at code 3 at tt and picked code 4, one code later than on the schematic replica, while code_sweep still first passed at code 2 (signoff sim of rbl_load, column and code_sweep at tt, 2026-12-26). The MIM is now 3.67 um square, which gives 1.80 at tt, and the column bench picks code 3 again.
