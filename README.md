@@ -102,11 +102,11 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. A MIM capacitor on its RBL brings the extracted replica RBL to 1.8 times the extracted data RBL (67.4 against 37.5 fF at tt), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. A MIM capacitor on its RBL brings the extracted replica RBL to about 1.75 times the extracted data RBL at tt (rbl_load, 1.64 at ff), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
 The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. Its 4/0.15 input pair holds the drawn latch's offset sigma to 9.5 mV under the macro's SAE edge, and its gate charge kicks the floating RBL by about 180 mV when SAE rises. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
-The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its driver carries 17 latches, the drawn columns' SAE wire (13.5 fF each) and the tree, about 335 fF.
+The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench, which runs at trtol=1 because its steps at trtol=3 left up to 14 ps of numerical difference between reads), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its 6.72/3.36 driver carries 17 latches, the drawn columns' SAE wire (13.5 fF each) and the tree, about 340 fF. The input pairs' kick helps every read of 0, so with the drawn replica the earlier 5.04/2.52 driver fired SAE late enough for code 0 to pass at tt, and the faster driver puts the first passing code at 2 there.
 
 The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction.
 
@@ -121,8 +121,8 @@ The replica column is drawn by the same template on the same pitch and row heigh
 | rtl/ | canter_ctrl.sv, the calibration controller |
 | flow/ | ctrl/: the controller's configuration and SDC for the stock OpenROAD flow, and the OpenSTA script of the ctrl_flow bench |
 | model/ | canter_model.py, the model of read timing and bit errors; model_bench.py, the bench that measures its parameters and the transistor read; model_sweep.py for `make model-sweep` |
-| benches/ | ngspice decks, the controller's Icarus testbenches (ctrl_bench.sv, ctrl_reset.sv) and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep and other_columns (the other 15 columns' loads, included by code_sweep and column) come from scripts/netlist.py, the rest is hand-written |
-| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet, with csv_records.py, their shared checked CSV reader |
+| benches/ | ngspice decks, the controller's Icarus testbenches (ctrl_bench.sv, ctrl_reset.sv) and the whole-macro decks' vector driver (canter_driver.sv with its vector reader); standby, standby_periphery, code_sweep, other_columns (the other 15 columns' loads, included by code_sweep and column) and checker_cells (the checker decks' starting states) come from scripts/netlist.py, the rest is hand-written |
+| scripts/ | netlist.py and row_decoder.py, butterfly.py which takes the hold margin from the hnm curves, wire_loads.py which holds netlist.py's wire figures to the column's extraction, latch_coupling.py which prints the latch's twin couplings from an extraction, drift.py for the drift cross-check, ctrl_sim.py and ctrl_flow.py behind the controller's benches, and plots.py, datasheet.py and standby_temp.py for the datasheet, with csv_records.py, their shared checked CSV reader |
 | signoff/ | canter.toml (the macro), canter_column.toml (the drawn column, kind analog), canter_replica_column.toml (the drawn replica column, kind analog), the locked limits' copy and the pending list |
 | mc/ | column_mc.toml, the column mismatch run that is too long for CI |
 | runs/ | crossings.toml, the block benches at the crossings of the specification's ranges, outside CI |
