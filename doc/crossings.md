@@ -1,6 +1,6 @@
 # Corner crossings
 
-The five locked corners pair slow transistors with cold and the low supply, and fast transistors with hot and the high supply. The specification's ranges allow every other pairing as well, so each block's shortest bench was run once at seven crossings that the corners leave out. The runs are `make crossings` (runs/crossings.toml, which includes signoff/canter.toml and adds the corners below), outside CI, on 2026-12-25 between 21:23 and 22:00 UTC on the tree of commit 0b2f41d. After the wordline drivers were changed (see below), the four benches that contain the decoder (decoder, timing, code_sweep and column) were run again at all seven crossings on 2026-12-26 between 01:00 and 01:30 UTC, and the table gives those runs for them. Every row of signoff/canter.toml that names no corner was judged at each crossing.
+The five locked corners pair slow transistors with cold and the low supply, and fast transistors with hot and the high supply. The specification's ranges allow every other pairing as well, so each block's shortest bench was run once at seven crossings that the corners leave out. The runs are `make crossings JOBS=4` (runs/crossings.toml, which includes signoff/canter.toml and adds the corners below), outside CI, on 2026-12-26 between 12:05 and 12:34 UTC on the circuits of commit f095aca: the mirrored latch with its 4/0.15 input pair, the drawn replica column and the 6.72/3.36 SAE driver. Every row of signoff/canter.toml that names no corner was judged at each crossing, and the latch_threshold rows, which name theirs, were judged at the crossings too.
 
 | crossing | process | supply (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -20,20 +20,22 @@ ff_cold_low was added after the drift cross-check (doc/drift.md) calibrated to c
 |---|---|---|
 | hnm | bit cell hold | hold margin at least 466 mV over 30 samples each (row hold_margin, 150) |
 | cell_write | bit cell write and read stack | every write flips the cell in 74 to 107 ps; read current 67 to 117 uA |
-| decoder | row decoder | WLEN to RWL 163 to 293 ps, RWL rise 125 to 203 ps, unselected rows under 0.4 mV (before the change: RWL rise up to 351 ps at ff_cold_low) |
-| rbl_load | replica load | rbl_ratio 1.65 to 1.94 (row, 1.55) |
-| latch | StrongARM | reads 1 and 0 at every crossing, decision 223 to 349 ps, kick on the RBL 52 to 72 mV |
+| decoder | row decoder | WLEN to RWL 163 to 293 ps, RWL rise 125 to 203 ps, unselected rows under 0.4 mV |
+| rbl_load | replica load, both RBLs extracted | rbl_ratio 1.63 to 1.88 (row, 1.55) |
+| latch | StrongARM, drawn | reads 1 and 0 at every crossing, decision 610 to 1,021 ps for a 1 and 751 to 1,274 ps for a 0, kick on the floating RBL 143 to 191 mV |
+| latch_threshold | StrongARM, drawn | flip point 1.2 to 2.7 mV above VREF under both SAE edges (rows, within 20 mV) |
 | reference | divider | VREF 0.8503 to 0.8505 of VDD, divider current 13.0 to 20.0 uA |
 | delay | delay line | every step positive, smallest 63 ps (row delay_step_min) |
-| timing | timing start | recovery lead 58 to 100 ps, SAE runt under 0.2 mV; first against back-to-back SAE 0.5 to 3.0 ps, but 13.7 ps at ff_cold_low (row sae_first_read, 12) |
+| timing | timing start | recovery lead at least 61 ps, SAE runt under 0.2 mV, first against back-to-back SAE 0.4 to 3.6 ps (row sae_first_read, 12) |
 | recovery | dummy flop reset | lead at least 53 ps, 30 mismatch samples each (rows recovery_margin and recovery_margin_mismatch) |
 | ctrl_cosim | controller co-simulation | calibration in 14 cycles at every crossing |
-| code_sweep | calibration | first pass 2 to 3 and no data error (before the change: 7 at ff_cold_low) |
-| column | column read at the trim code | no error, codes 3 and 4, no CAL_FAIL; read-of-1 margin 266 to 332 mV |
+| code_sweep | calibration | first pass 1 at ff_cold_low and sf_hot, 2 elsewhere (row replica_first_pass, 1 to 6), no data error |
+| column | column read at the trim code | no error, code 4 at ss_cold_high and 3 elsewhere, no CAL_FAIL; read-of-1 margin 217 to 285 mV (row read1_margin) |
 
 ## Cases found
 
-Fast transistors at -40 C and 1.6 V were the one crossing where blocks missed rows.
+No row was missed at the crossings.
 
-- Calibration ran out of codes. code_sweep passed the replica only at code 7, so the controller would keep code 7 with no room for its guard and raise CAL_FAIL. The decoder bench showed why the replica was late: the RWL took 351 ps to rise there, against 121 ps at ss_cold_high and 242 ps at ff_hot_low. The cause is the kit's ff model of an hvt pfet 4 to 5 um wide, which gives less than half the current per um of the other widths (design review, DR30). Each wordline driver's pull-up is now two devices of half the width. The RWL rises in 160 ps at this crossing, code_sweep first passes at code 2, and the column bench calibrates to code 3 and reads with no error.
-- The first read after an idle cycle fires SAE 13.7 ps after a back-to-back read, against the 12 ps (a quarter of the 50 ps smallest step) of row sae_first_read. The smallest step there is about 76 ps, so the difference is 18 % of a step. The two reads compared there are of row 10 after an idle cycle and of row 0 after it, and at the other crossings the difference stays under 3 ps. The cause has not been found. It stays in signoff/pending as crossing_ff_cold_sae_first.
+- The first read after an idle cycle at ff, 1.6 V and -40 C had shown 13.7 ps against a back-to-back read in the earlier crossings. It was the timing deck's time step, not the circuit (doc/failures.md), and at trtol=1 that deck gives 3.6 ps there.
+- code_sweep's first pass sits on the lower bound of its row (code 1) at ff_cold_low and sf_hot. The column bench's own trim search passes first at code 2 there and reads with code 3.
+- The column bench's read of 0 at the trim code leaves the RBL above VREF at SAE's midpoint at three crossings (50 mV at ff_cold_low, 151 mV at fs_cold and 178 mV at ss_passives_low) and still reads right. The 4/0.15 input pair decides 750 to 1,270 ps after SAE and kicks the RBL down by up to 190 mV, so the RBL at SAE no longer measures the read of 0 by itself. The replica column has the same drawn latch and calibrates on the same behaviour, which is what the design review's DR35 asked for; its mismatch behaviour is column_mc's, which has not been rerun on these circuits.
