@@ -132,3 +132,6 @@ Measured on the drawn latch under the macro's SAE edge (latch_offset, 30 fixed-s
 | 3.5/0.15 | 10.9 mV | not run | not run |
 
 The latch keeps 4/0.15, since a 30-sample sigma can read up to 1.28 times low and 3.5/0.15 would leave 10 % of room. Its price is the kick: the pair's gate charge pulls the column's floating RBL down by about 180 mV at tt when the tail falls, which a read of 1 must carry and a read of 0 gains, and the 17 latches together take the reference down by the sag that latch_threshold prints. The read-of-1 rows now ask for 4 sigma of 9.54 mV plus the neighbour droop (39 mV).
+
+## Code 0 passed at tt once the wide input pairs met the drawn replica
+Each change alone kept code_sweep's first pass at 2 at tt: the 4/0.15 input pairs with the schematic replica, and the drawn replica with the 1.0/0.15 pairs. Together the replica passed at code 0 at tt, ss and sf (code_sweep on the merged tree, 2026-12-26), and the column bench read 0s with the RBL 35 to 173 mV above VREF at SAE's midpoint. The wide pairs' kick pulls both RBLs down by 100 to 190 mV as SAE rises, and the drawn replica's latch now has the same pair, so every read of 0 passes one or two codes earlier. The SAE driver went from 5.04/2.52 to 6.72/3.36, which fires SAE earlier: code_sweep's first pass is 2 at tt, ss, ff and fs and 1 at sf, and the column bench calibrates to codes 3 and 4 with no error (8.4/4.2 gave a first pass of 3 at tt).
