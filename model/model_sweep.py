@@ -11,8 +11,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CODES = 8
 
-# CODE after calibration in the checker runs of the clean-clone CI of 42e88fc (Results table)
-CHECKER_CODE = {"tt": 3, "ss": 3, "ff": 4, "sf": 3, "fs": 4}
+# CODE after calibration in the checker runs of the clean-clone CI of daafc67 (Results table)
+CHECKER_CODE = {"tt": 3, "ss": 3, "ff": 3, "sf": 2, "fs": 3}
 
 
 def read_result(path):

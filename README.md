@@ -28,48 +28,52 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 42e88fc (2026-12-26, 02:40 to 03:11 UTC, with a copy of the shared lock beside the clone). Its `signoff run signoff/canter.toml` ended SIGNOFF OPEN with 31 of 33 rows met, the other two being latch_offset_sigma and the model's own model_error_rate, both in signoff/pending; its three planted faults were caught. `signoff run signoff/canter_column.toml` ended SIGNOFF PASS. Whole-macro benches simulate the drawn column's extraction in all 16 data columns (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d (recalibration in 18 to 22 cycles), before the wordline drivers' change of the design review's DR30.
+The figures below come from the `.ci/run` on a clean clone of commit daafc67 (2026-12-26, 12:36 to 13:36 UTC, with a copy of the shared lock beside the clone, exit 0). Its `signoff run signoff/canter.toml` met all 36 spec items and caught its three planted faults, and all three configurations ended SIGNOFF PASS. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, before the latch, replica and wordline driver changes since.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
 | checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | extracted |
-| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | extracted |
-| calibration (cycles) | 40 | 18 | 18 | 20 | 18 | 20 | extracted |
-| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 4 | 3 | 4 | extracted |
-| code_sweep first pass | 1 to 6 (own row) | 2 | 3 | 3 | 2 | 3 | extracted |
+| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | extracted |
+| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | extracted |
+| calibration (cycles) | 40 | 18 | 18 | 18 | 16 | 18 | extracted |
+| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 3 | 2 | 3 | extracted |
+| code_sweep first pass | 1 to 6 (own row) | 2 | 2 | 2 | 1 | 2 | extracted |
 | Q held after reads (bits) | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| read current at 50 MHz (mA) | 1 | 0.215 | 0.187 | 0.247 | 0.185 | 0.196 | extracted |
-| retention after a sleep (bits) | 0 (own row, tt) | 0 | 0 | 0 | 0 | 0 | extracted |
-| read of 1 margin at SAE, column bench (mV) | 161 (own row, ss ff fs) | 304 | 276 | 320 | 273 | 270 | extracted |
-| column bench code |  | 3 | 4 | 4 | 3 | 4 | extracted |
+| read current at 50 MHz (mA) | 1 (at tt) | 0.258 | 0.226 | 0.292 | 0.222 | 0.238 | extracted |
+| retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | | extracted |
+| read of 1 margin at SAE, column bench (mV) | 39 (own row, ss ff fs) | 255 | 240 | 257 | 232 | 230 | extracted |
+| read of 0 margin at SAE, column bench (mV) | printed | 99 | 97 | 115 | 15 | 329 | extracted |
+| column bench code | | 3 | 4 | 3 | 3 | 4 | extracted |
 | column bench errors | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| replica to data RBL capacitance | 1.55 (own row) | 1.79 | 1.91 | 1.68 | 1.81 | 1.77 | extracted data RBL |
-| first against back-to-back SAE (ps) | 12 (own row) | 2.5 | 3.5 | 1.2 | 2.8 | 0.6 | schematic |
+| replica to data RBL capacitance | 1.55 (own row) | 1.75 | 1.86 | 1.64 | 1.76 | 1.73 | both RBLs extracted |
+| latch flip point against VREF, the macro's SAE edge (mV) | -20 to 20 (own row) | 2.0 | 1.2 | 3.5 | | | extracted column |
+| latch flip point against VREF, a 100 ps SAE edge (mV) | -20 to 20 (own row) | 2.0 | 2.0 | 3.5 | | | extracted column |
+| latch offset sigma, 30 samples (mV) | 12 (own row) | 9.57 | | | | | extracted column |
+| first against back-to-back SAE (ps) | 12 (own row) | 0.2 | 0.8 | 0.8 | 4.3 | 2.1 | schematic |
 | dummy flop reset lead (ps) | above 0 (own row) | 58 | 100 | 47 | 83 | 72 | schematic |
-| smallest delay step (ps) | above 0 (own row) | 80 | 95 | 71 | 68 | 111 | schematic |
+| smallest delay step (ps) | above 0 (own row) | 80 | 107 | 71 | 94 | 111 | schematic |
 | hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | | schematic |
-| standby current, whole macro (uA) | 20 (stretch 8) | | | 1.80 (1.95 V, 125 C) | | | extracted |
-| standby current, periphery alone (uA) | own row | | | 1.70 (1.95 V, 125 C) | | | schematic |
-| latch offset sigma, 30 samples (mV) | 12 (own row) | 39 (missed) | | | | | schematic |
-| model access against the transistor read (%) | 10 | 0.06 | | | | | model, extracted three columns |
+| standby current, whole macro (uA) | 20 (stretch 8) | | | 2.33 (1.95 V, 125 C) | | | extracted |
+| standby current, periphery alone (uA) | own row | | | 2.21 (1.95 V, 125 C) | | | schematic |
+| model access against the transistor read (%) | 10 | 0.81 | | | | | model, extracted three columns |
 | model's calibrated code | 2 to 4 at tt (own row) | 3 | | | | | model |
-| model bit error probability at that code (log10) | -9 (own row) | -8.85 (missed) | | | | | model |
+| model bit error probability at that code (log10) | -9 (own row) | -19.5 | | | | | model |
+| dies with a bit that reads wrong (ppm) | 0.25 (own row, tt ss) | 1.4e-7 | 0.127 | | | | model |
 | controller bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | | | | | RTL and routed netlist |
 | controller worst slack, slow and fast Liberty, 5 % derate (ns) | 0 | 0.59 and 0.14 | | | | | routed netlist |
 
-The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at tt, ff, sf and fs, and not at ss (3 against 3+1): code_sweep reads all eight codes in one transient, and its marginal replica reads decide by small differences in the RBL's history. The latch offset of 39 mV misses the 12 mV that the sense budget assumed, so the read-of-1 rows hold the margin to 4 times the measured sigma, and the offset row stays open in signoff/pending with its three attempts.
+The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at every corner. Read current is a row at tt; the other corners are the checker's printed figure. The read of 0 at the column bench's trim code reads right at every corner, and at sf its RBL is only 15 mV under VREF at SAE's midpoint: the 4/0.15 input pairs decide 0.6 to 1.4 ns after SAE and kick the RBL down by 140 to 220 mV as SAE rises, so the RBL at SAE is no longer the whole read-of-0 margin. The replica column carries the same drawn latch, so calibration tunes on that same behaviour (design review, DR35).
 
-The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner and then reads one column of the three-column extraction from the clock pin to Q at the model's code. At tt the transistor read gave 2.105 ns and the model 2.104 ns. `make model-sweep` on the same commit gave 0.06 to 0.90 % of access error at the five corners, and calibrated codes 3, 3, 4, 2 and 4 (tt, ss, ff, sf, fs), equal to the checker's but at sf (3). In that run the model's bit error probability at the calibrated code was 10^-8.85 at tt, from sigmas of 30 samples. The bench now takes the read-current sigma from 400 stacks and each latch's offset sigma from 60 samples, gives the replica its own latch's threshold, and states the error as the share of dies with a bit that reads wrong, the replica's own mismatch spreading the code that each die calibrates to (rows model_die_fail at tt and model_die_fail_slow at ss, 0.25 ppm). `signoff sim signoff/canter.toml model` on commit 4601e94 gave 0.031 ppm at tt (band 0.0004 to 2.8 ppm) and 6.7 ppm at ss (0.36 to 133 ppm), and a bit error probability of 10^-13.3 at tt, so model_error_rate and model_die_fail are met and model_die_fail_slow stands in signoff/pending. `make model-sweep` on 5fc7311 gave 0.0005 ppm at ff, 0.0006 ppm at sf and 2,130 ppm at fs (band 270 to 13,800 ppm), and calibrated codes 3, 3, 4, 2 and 4 (doc/model_die.csv). doc/datasheet.md carries the curves.
+The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner, from the drawn data latch and the drawn replica's own latch, and then reads one column of the three-column extraction from the clock pin to Q at the model's code. It takes the read-current sigma from 400 read stacks (7.4 % at tt, 10.0 % at ss) and each latch's offset sigma from 60 samples, spreads the code that each die calibrates to by the replica's own mismatch, and gives the share of dies with a bit that reads wrong with the 90 % band of its sample counts. In the CI run above it gave 1.4 x 10^-7 ppm at tt and 0.127 ppm at ss against 0.25 ppm. `make model-sweep` on commit 3b7f6dc, the same circuits, gave bands of 7 x 10^-10 to 2 x 10^-5 ppm at tt and 0.006 to 2.4 ppm at ss, 10^-13 ppm at ff and 2 x 10^-10 ppm at sf, and 2.16 ppm at fs (band 0.16 to 25 ppm), which is over the 0.25 ppm of the row at a corner where CI does not judge it (doc/model_die.csv). Its calibrated codes are 3, 3, 3, 2 and 4 (tt, ss, ff, sf, fs) against the checker's 3, 3, 3, 2 and 3. doc/datasheet.md carries the curves.
 
-The drawn column alone (signoff/canter_column.toml, driven from bench sources) reads a 1 among rows holding 0 and a 0 with no error at the five corners, and passes KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make drift` (on the circuits of 42e88fc) read every code calibrated at a supply and temperature extreme at the other three with no error (doc/drift.md), `make column-mc` read 90 mismatch samples at tt, ss and fs with no error (doc/column_mc.md, on 0b2f41d), and `make crossings` ran every block bench at seven crossings of the specification's ranges (doc/crossings.md). At ff, 1.6 V and -40 C the crossings found calibration out of codes, which the kit's weak ff model of a 4 to 5 um hvt pfet in the wordline drivers caused; the drivers are now split in two and calibrate to code 3 there. The first read's SAE there is still 13.7 ps late against the 12 ps row and stands in signoff/pending.
+The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make crossings` ran every block bench at seven crossings of the specification's ranges on these circuits with no row missed (doc/crossings.md). `make drift` (doc/drift.md, on 42e88fc) and `make column-mc` (doc/column_mc.md, on 0b2f41d) have not been rerun on the mirrored latch and the drawn replica.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at the locked corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. While rows and parts stand in signoff/pending the run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at the locked corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A row of a configuration that stands in signoff/pending is still run and printed, and a run with such a row failing ends SIGNOFF OPEN. The parts not built yet stand in the same list under keys with no colon, which signoff does not judge, so a run can end SIGNOFF PASS while they are open.
 
 ## Set-up and use
 
@@ -150,6 +154,6 @@ The whole-macro decks run the controller as logic, so the read current row does 
 
 ## CPU time
 
-A whole-macro run holds about 3,800 kit devices plus the drawn columns' parasitic capacitors, and about 1.1 us of transient: calibration, 16 writes, 16 back-to-back reads and, in the checkerboard run, a read, idle and write sequence that checks Q is held. Every run uses KLU, Gear and trtol=3, and one thread. ngspice lowers trtol to 1 in any deck with XSPICE devices, which every whole-macro deck has, so the configuration sets xtrtol=3 for those; before that a checker took about 22 minutes of CPU at tt alone.
+A whole-macro run holds about 4,200 kit devices plus the drawn columns' parasitic capacitors, and about 1.15 us of transient: calibration, 16 writes, 16 back-to-back reads and, in the checkerboard run, a read, idle and write sequence that checks Q is held. Every run uses KLU, Gear and trtol=3, and one thread. ngspice lowers trtol to 1 in any deck with XSPICE devices, which every whole-macro deck has, so the configuration sets xtrtol=3 for those. The checker decks set bypass=1 themselves (design review, DR31). The cells' starting states come from forcing sources released 0.2 ns into the run rather than from `.ic` lines, because ngspice spends about a minute of every operating point on 256 `.ic` nodes (doc/failures.md).
 
-The `.ci/run` on a clean clone of 42e88fc took 30.5 minutes of wall time (1,826 s for `make test`) and 168 minutes of summed CPU (user and system time of all its processes, from /usr/bin/time), with seven runs side by side on 8 cores, against the 200-minute budget. The two checker decks set bypass=1 themselves (design review, DR31), which took about a fifth off each. From the times at which each run's deck and log were written, the checkerboard runs took 11.2 to 14.1 minutes each (sf the longest) and the inverse runs 10.1 to 12.3, 118 minutes for the ten; the column benches took 10, the retention run 9, code_sweep 8, the timing benches 5, the model bench 2.6 and the controller's flow 1.4 (72 s of user time). The two runs before bypass, of eaaf2b9, took 186 and 201 minutes of summed CPU.
+The `.ci/run` on a clean clone of daafc67 took 60 minutes of wall time (3,592 s for `make test`) and 310 minutes of summed CPU (18,424 s of user and 153 s of system time of all its processes, from /usr/bin/time), with up to seven runs side by side on 8 cores. That is over both the project's 200-minute budget and the 150 minutes that the current step aims at, and it stands in signoff/pending as cpu_budget. The checkerboard runs that started first took 19.5 to 24 minutes each by their run folders' timestamps, so the ten checker runs alone are about 215 minutes. In a 250 ns piece of the checker with `rusage` (tt) the transient spent about 70 % of its time loading the devices, at about 4.4 Newton iterations a time point with 22 % of the points rejected, and the circuit of this step costs within 3 % of the earlier one per simulated nanosecond. The same piece ran 13 % faster at xtrtol=5 and 20 % faster at xtrtol=7, and a full checker at tt on the circuits of 8ef2408 took 22 minutes of CPU in this session, with other runs beside it, against the 11 to 14 minutes per checker in the CI of 42e88fc on an earlier machine, so most of the rise comes from the machine rather than from this step's circuits.

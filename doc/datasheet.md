@@ -79,7 +79,7 @@ CODE     ==0=================================================== .. ====X c+1
 EN       xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx .. xxxxxx| user
 ```
 
-In the clean-clone CI run of 42e88fc the checkerboard runs counted 18 to 20 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to codes 3 (tt, ss, sf) and 4 (ff, fs). The read-timing model predicts the same codes except at sf, where it gives 2. The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check).
+In the clean-clone CI run of daafc67 the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss, ff and fs and 2 at sf. The read-timing model predicts the same codes except at fs, where it gives 4. The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check).
 
 ### Read and write
 
@@ -95,7 +95,7 @@ Q          ================ old =========X======= word 5 ================== (hel
                          |<- t_access -->|
 ```
 
-t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of 42e88fc it was 1.86 ns at ff to 3.59 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, gave 2.105 ns at tt, and the model 2.104 ns. The CI run measured 0.215 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
+t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of daafc67 it was 1.75 ns at ff to 3.46 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.81 % at tt. The CI run measured 0.258 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
 
 Setup and hold times have not been characterised. In the testbenches the inputs change at the CLK fall (100 ps edges through 1 kOhm), so they are set up half a cycle before the CLK rise that samples them and held half a cycle after it.
 
@@ -103,14 +103,14 @@ Setup and hold times have not been characterised. In the testbenches the inputs 
 
 RST_N low stops the macro at once, with no clock edge needed. The divider, precharge and wordlines go off and the cells keep their data. RST_N must stay high for one full cycle after the edge that samples the last write before a sleep, because RST_N low clears the write enable and the write wordline is due about 1 ns after the edge (the project overview, section Ports). When RST_N rises again the macro recalibrates and the data written before the sleep reads back (retention row in the table).
 
-The standby current was 1.80 uA at ff, 1.95 V and 125 C in the clean-clone CI run of 42e88fc, against 20 uA (specification) and 8 uA (stretch). The periphery alone drew 1.70 uA there. Its dependence on temperature is given under Curves.
+The standby current was 2.33 uA at ff, 1.95 V and 125 C in the clean-clone CI run of daafc67, against 20 uA (specification) and 8 uA (stretch). The periphery alone drew 2.21 uA there. Its dependence on temperature is given under Curves, from runs on the earlier circuits of 42e88fc (1.80 uA at that point), which have not been repeated on the wider latch and the faster SAE driver.
 
 ## Electrical characteristics
 
 The whole-macro benches (checkerboard, inverse checkerboard, retention and standby) simulate the extracted netlist of the drawn read column in all 16 data columns, with the rest of the macro (replica column, decoder, timing, delay line, reference, interface) as schematic. These are marked "macro, extracted column". The column bench runs one extracted column, and the code sweep and RBL load benches carry the extracted column's RBL. Block benches marked "schematic" run the block's schematic with estimated wire loads. Rows with samples use fixed-seed mismatch.
 
-<!-- generated by scripts/datasheet.py from clean-clone CI of 42e88fc: rerun the script, do not edit the table -->
-### Electrical characteristics, clean-clone CI of 42e88fc
+<!-- generated by scripts/datasheet.py from clean-clone CI run of daafc67: rerun the script, do not edit the table -->
+### Electrical characteristics, clean-clone CI run of daafc67
 
 Rows of the specification:
 
@@ -119,16 +119,16 @@ Rows of the specification:
 | Checkerboard errors, typical corner | tt | ≤ 0 | bits | 0 |  |  |  |  | macro, extracted column | met |
 | Checkerboard errors | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
 | Inverse checkerboard errors | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
-| Read access, checkerboard run | every corner | ≤ 8 | ns | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | macro, extracted column | met |
-| Read access, inverse run | every corner | ≤ 8 | ns | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | macro, extracted column | met |
-| Read access, stretch | every corner | ≤ 5 | ns | 2.18 | 3.59 | 1.86 | 3.11 | 3.10 | macro, extracted column | met (stretch) |
-| Calibration time | every corner | ≤ 40 | cycles | 18 | 18 | 20 | 18 | 20 | macro, extracted column | met |
-| Calibration time, inverse run | every corner | ≤ 40 | cycles | 18 | 18 | 20 | 18 | 20 | macro, extracted column | met |
+| Read access, checkerboard run | every corner | ≤ 8 | ns | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | macro, extracted column | met |
+| Read access, inverse run | every corner | ≤ 8 | ns | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | macro, extracted column | met |
+| Read access, stretch | every corner | ≤ 5 | ns | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | macro, extracted column | met (stretch) |
+| Calibration time | every corner | ≤ 40 | cycles | 18 | 18 | 18 | 16 | 18 | macro, extracted column | met |
+| Calibration time, inverse run | every corner | ≤ 40 | cycles | 18 | 18 | 18 | 16 | 18 | macro, extracted column | met |
 | Hold noise margin | ss and ff, 1.6 V, 125 C, worst of 30 samples | ≥ 150 | mV |  | 568 | 502 |  |  | schematic | met |
-| Standby current | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 1.80 |  |  | macro, extracted column | met |
-| Standby current, stretch | ff, 1.95 V, 125 C | ≤ 8 | uA |  |  | 1.80 |  |  | macro, extracted column | met (stretch) |
-| Supply current, continuous reads at 50 MHz | tt | ≤ 1 | mA | 0.215 |  |  |  |  | macro, extracted column | met |
-| Model read access against the extracted column | tt | ≤ 10 | % | 0.0624 |  |  |  |  | model | met |
+| Standby current | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 2.33 |  |  | macro, extracted column | met |
+| Standby current, stretch | ff, 1.95 V, 125 C | ≤ 8 | uA |  |  | 2.33 |  |  | macro, extracted column | met (stretch) |
+| Supply current, continuous reads at 50 MHz | tt | ≤ 1 | mA | 0.258 |  |  |  |  | macro, extracted column | met |
+| Model read access against the extracted column | tt | ≤ 10 | % | 0.809 |  |  |  |  | model | met |
 | Controller bench failures | logic, no corners | ≤ 0 | failures | 0 |  |  |  |  | RTL | met |
 | Controller outputs unknown after reset | logic, no corners | ≤ 0 | outputs | 0 |  |  |  |  | RTL | met |
 | Controller routing and DRC violations | logic, no corners | ≤ 0 | violations | 0 |  |  |  |  | routed netlist | met |
@@ -139,23 +139,26 @@ The project's own rows:
 
 | parameter | conditions | limit | unit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Smallest delay step | every corner | ≥ 1 | ps | 80.0 | 95.2 | 71.4 | 67.8 | 111 | schematic | met |
+| Smallest delay step | every corner | ≥ 1 | ps | 80.1 | 107 | 71.4 | 94.5 | 111 | schematic | met |
 | Dummy flop reset lead | every corner | ≥ 1 | ps | 57.9 | 100 | 46.9 | 82.6 | 71.8 | schematic | met |
 | Dummy flop reset lead, mismatch | tt and ss, worst of 30 samples | ≥ 1 | ps | 50.3 | 83.8 |  |  |  | schematic | met |
-| SAE of a first read against a back-to-back read | every corner | ≤ 12 | ps | 2.46 | 3.49 | 1.17 | 2.76 | 0.593 | schematic | met |
-| SAE runt after a read | every corner | ≤ 100 | mV | 0.0174 | 0.00976 | 0.242 | 0.00982 | 0.0832 | schematic | met |
-| Sense latch offset sigma | tt, sigma of 30 samples | ≤ 12 | mV | 39.4 |  |  |  |  | schematic | unmet (39.4 at tt) |
-| Replica to data RBL capacitance | every corner | ≥ 1.55 | ratio | 1.79 | 1.91 | 1.68 | 1.81 | 1.77 | extracted column's RBL | met |
+| SAE of a first read against a back-to-back read | every corner | ≤ 12 | ps | 0.207 | 0.807 | 0.840 | 4.32 | 2.07 | schematic | met |
+| SAE runt after a read | every corner | ≤ 100 | mV | 0.0181 | 0.0106 | 0.303 | 0.0114 | 0.0857 | schematic | met |
+| Sense latch offset sigma | tt, sigma of 30 samples | ≤ 12 | mV | 9.57 |  |  |  |  | schematic | met |
+| Sense latch flip point against VREF, the macro's SAE edge | tt, ss and ff | -20 to 20 | mV | 1.95 | 1.17 | 3.52 |  |  | schematic | met |
+| Sense latch flip point against VREF, a 100 ps SAE edge | tt, ss and ff | -20 to 20 | mV | 1.95 | 1.95 | 3.52 |  |  | schematic | met |
+| Replica to data RBL capacitance | every corner | ≥ 1.55 | ratio | 1.75 | 1.86 | 1.64 | 1.76 | 1.73 | extracted column's RBL | met |
 | Calibrated code | tt | 2 to 4 | code | 3 |  |  |  |  | macro, extracted column | met |
-| Standby current, periphery alone | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 1.70 |  |  | schematic | met |
+| Standby current, periphery alone | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 2.21 |  |  | schematic | met |
 | Q bits moved after a read | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
 | Retention errors after a sleep | tt | ≤ 0 | bits | 0 |  |  |  |  | macro, extracted column | met |
-| Replica first passing code, code sweep | every corner | 1 to 6 | code | 2 | 3 | 3 | 2 | 3 | extracted column's RBL | met |
+| Replica first passing code, code sweep | every corner | 1 to 6 | code | 2 | 2 | 2 | 1 | 2 | extracted column's RBL | met |
 | Data errors at passing codes, code sweep | every corner | ≤ 0 | reads | 0 | 0 | 0 | 0 | 0 | extracted column's RBL | met |
-| Read-of-1 margin at SAE | ss, ff and fs | ≥ 161 | mV |  | 276 | 320 |  | 270 | extracted column | met |
+| Read-of-1 margin at SAE | ss, ff and fs | ≥ 39 | mV |  | 240 | 257 |  | 230 | extracted column | met |
 | Column bench errors | every corner | ≤ 0 | reads | 0 | 0 | 0 | 0 | 0 | extracted column | met |
 | Calibrated code predicted by the model | tt | 2 to 4 | code | 3 |  |  |  |  | model | met |
-| Bit error probability at the calibrated code, log10 | tt | ≤ -9 | log10 | -8.85 |  |  |  |  | model | unmet (-8.85 at tt) |
+| Bit error probability at the calibrated code, log10 | tt | ≤ -9 | log10 | -19.5 |  |  |  |  | model | met |
+| Dies with a bit that reads wrong, model | tt and ss | ≤ 0.25 | ppm | 1.41e-07 | 0.127 |  |  |  | model | met |
 
 Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacitance high), ff (ff, 1.95 V, 125 C, resistors and wire capacitance low), sf (sf, 1.6 V, -40 C), fs (fs, 1.6 V, 125 C).
 <!-- end of the table generated by scripts/datasheet.py -->
@@ -164,7 +167,7 @@ Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacita
 
 ![read access and calibrated code against corner](plot_access_code.png)
 
-Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of 42e88fc.
+Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of daafc67.
 
 ![standby current against temperature](plot_standby_temp.png)
 
@@ -193,8 +196,6 @@ The drawn read column (16 cells, precharge, write driver and sense latch), rende
 
 The following stand open in the project's list of open items.
 
-- The sense latch's offset sigma is 39.4 mV over 30 samples at tt, against the 12 mV that the sense budget assumed. Three designs of the latch were tried. The read-of-1 margin row is therefore held to 4 times the measured 40 mV, and the column bench still shows at least 270 mV there.
-- The model gives 6.7 ppm of dies with a bit that reads wrong at ss (band 0.36 to 133 ppm), against the project's own 0.25 ppm, and 0.031 ppm at tt (`signoff sim` of the model bench on commit 4601e94). `make model-sweep` on 5fc7311 gives 2,130 ppm at fs (band 270 to 13,800 ppm) and under 0.001 ppm at ff and sf. At ss the replica's mismatch leaves 11.7 % of dies calibrated a code low, where 54 ppm of them have a failing bit. The replica's latch is still the schematic one. The bit error probability at the calibrated code in that run is 10^-13.3 at tt, within the project's own 10^-9, on sigmas from 400 stacks (7.4 %) and 60 latches (31 mV), where the 30-sample sigmas of the CI run gave 10^-8.85.
-- At ff, 1.6 V and -40 C, a pairing inside the specification's ranges that the locked corners leave out, the first read after an idle cycle fires SAE 13.7 ps after a back-to-back read, against the project's own 12 ps (Corner crossings). Calibration there picks code 3 and the column reads without error.
-- The column mismatch run (30 samples at tt, ss and fs, no error) is too long for CI and is run by `make column-mc`.
-- The replica column is still schematic, with its extra load set from the extracted data RBL.
+- The model gives 2.16 ppm of dies with a bit that reads wrong at fs (band 0.16 to 25 ppm) in `make model-sweep` on 3b7f6dc, against the project's own 0.25 ppm, which CI holds at tt and ss (1.4 x 10^-7 and 0.127 ppm in the CI run above).
+- The column mismatch run (30 samples at tt, ss and fs) is too long for CI and is run by `make column-mc`. It was last run on commit 0b2f41d (no error) and has not been repeated on the mirrored latch and the drawn replica.
+- Each cell still takes the latch row's 15.12 um pitch (76 um2 a cell, about 111 um2 a bit with the column's periphery).

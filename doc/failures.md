@@ -135,3 +135,6 @@ The latch keeps 4/0.15, since a 30-sample sigma can read up to 1.28 times low an
 
 ## Code 0 passed at tt once the wide input pairs met the drawn replica
 Each change alone kept code_sweep's first pass at 2 at tt: the 4/0.15 input pairs with the schematic replica, and the drawn replica with the 1.0/0.15 pairs. Together the replica passed at code 0 at tt, ss and sf (code_sweep on the merged tree, 2026-12-26), and the column bench read 0s with the RBL 35 to 173 mV above VREF at SAE's midpoint. The wide pairs' kick pulls both RBLs down by 100 to 190 mV as SAE rises, and the drawn replica's latch now has the same pair, so every read of 0 passes one or two codes earlier. The SAE driver went from 5.04/2.52 to 6.72/3.36, which fires SAE earlier: code_sweep's first pass is 2 at tt, ss, ff and fs and 1 at sf, and the column bench calibrates to codes 3 and 4 with no error (8.4/4.2 gave a first pass of 3 at tt).
+
+## CI's summed CPU over its budget
+The clean-clone CI of daafc67 took 310 minutes of summed CPU and 60 minutes of wall time, against 200 minutes for the project and the 150 that this step aimed at. The earlier circuits' checker took 22 minutes of CPU at tt on this session's machine with other runs beside it, where the CI of 42e88fc had taken 11 to 14 minutes a checker on an earlier machine, so the machine accounts for most of it. The forcing sources that set the cells (above) took about a minute off each whole-macro run, and the new benches (latch_offset and latch_threshold on the drawn column, the model bench at ss, the replica's configuration) added about 25 minutes. The budget stays open as cpu_budget in signoff/pending.
