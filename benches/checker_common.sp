@@ -4,6 +4,8 @@
 
 * Every cell starts with the opposite of what is written, so every first write flips it. The
 * generated sources push 1 mA into the cells that start at 1 and out of those at 0 until 0.2 ns.
+* They name the drawn column's flat storage nodes (xcellN_q), so a --schematic run of this deck
+* does not set the cells.
 .param force_even={1m*(1-2*inverse)} force_odd={-force_even}
 .include benches/checker_cells.sp
 
