@@ -26,7 +26,10 @@ acase0 d_case0 bench_low
 .ic v(xdut.xcol15.xcell1_q)=1.5 v(xdut.xcol15.xcell5_q)=0 v(xdut.xcol15.xcell10_q)=1.5
 
 * stopped once the driver is done; the end time covers two calibrations of 40 cycles
-.tran 0.5n 2200n
+* Steps up to 2 ns in quiet phases, and bypass as in the checker decks, whose errors and
+* calibration cycles it leaves unchanged.
+.options bypass=1
+.tran 0.5n 2200n 0 2n
 .csparam vdd_level = {vdd}
 
 .control
