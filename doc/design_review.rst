@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model.
+The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model, and DR38 to DR40 from the runs that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -195,5 +195,20 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR37
      - The latch row is 15.12 um wide and sets the pitch of every row, so each 8T cell takes 76 um2 (15.12 x 5.05 um), the column about 111 um2 a bit with its periphery, and the data RBL carries 31 fF of wire against the 12 fF planned.
      - area, RBL load, read speed and read current
-     - Not mended in this step. The cell at its own pitch with the periphery folded into more rows changes every extracted load, so the replica's MIM, the delay line and every row have to be taken again on the new extraction.
-     - pending cell_pitch
+     - Drawn on the branch dr37, not yet on main: a hand-drawn cell at its own 5.77 um pitch (8.48 um2), the periphery in ten rows at that pitch, 27.1 um2 a bit, DRC and LVS clean, the data RBL 19.9 fF in all. It waits for DR40.
+     - pending cell_pitch; on the branch, the area bench (rows cell_area and column_area_per_bit) and signoff/canter_column.toml
+   * - DR38
+     - The column bench took the read-of-0 margin as a min over the window from SAE to the decision, which starts at the first time point inside it, up to 50 ps after SAE while the RBL falls about 2.5 mV a ps. The margin printed up to about 120 mV high (99 mV at tt), and a run with other time steps gave 19 mV for the same read.
+     - a margin figure that depends on the time step
+     - The bench also takes VREF - RBL at SAE by interpolation. At SAE's midpoint a read of 0 at the trim code still has its RBL a little above VREF at tt (about -20 mV), and the latch reads it right because its tail conducts before SAE's midpoint and it decides about 0.5 ns later.
+     - column bench (read0_margin_mv, printed), `make column-mc` (doc/column_mc.md)
+   * - DR39
+     - CI's summed CPU is 310 minutes against 200, and a checker run takes 19 to 21 minutes. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), a device's load costs more the more devices a deck holds (2.9 us at 500, 5.8 us at 2,000), and a checker time point takes 4.4 Newton iterations at 17 ms each for 4,222 devices. Nine in ten points fall within 2.5 ns of a clock edge.
+     - CI time on a two-core machine
+     - Not met. The tolerances that would cut it (chgtol, trtol) loosen the truncation error that the StrongARM's decision needs; the retention deck now steps up to 2 ns with bypass, as the checker decks do.
+     - pending cpu_budget
+   * - DR40
+     - On the cell at its own pitch (DR37) the data RBL falls from 37.5 to 19.9 fF, so the 4/0.15 input pair's kick on the floating RBL grows from about 180 to 342 mV at tt and a read of 1 sinks under VREF before the latch decides: read1_margin -28.7 to 18.0 mV against 39 at the five corners. The lighter RBL also lets the replica pass at code 0 at tt.
+     - read of 1 on the dense column
+     - Not mended. Extra load on the data RBL (8 fF gave 57 to 76 mV at the five corners in the column_alone deck) gives back part of the saving; the kick can also be cancelled in the latch. The delay line is retuned afterwards.
+     - pending cell_pitch; on the branch, signoff/canter_column.toml (row column_read1_margin) and code_sweep (row replica_first_pass)

@@ -141,7 +141,7 @@ The clean-clone CI of daafc67 took 310 minutes of summed CPU and 60 minutes of w
 
 A second study took 300 ns pieces of the checker at tt (calibration only, `rusage all`, 2026-12-26). The piece made 1,645 accepted and 432 rejected time points with 9,219 Newton iterations, 4.4 a point, and 68 % of its 251 s of CPU went into loading the devices, 17 ms an iteration for 4,222 transistors and 22,623 equations. Each kit transistor brings its own copy of the kit's binned model cards, so a whole-macro run holds about 2.8 GB, about 0.7 MB a transistor, and a device's cost grows with their number: a test deck of 500 kit transistors took 2.9 us a device and iteration, one of 2,000 took 5.8 us. None of the rejections were Newton failures (itl4 = 20 or 50 gave the same 9,219 iterations), and vntol = 1e-4 took off 4 %, maxord = 3 nothing. A chgtol ten times the default took off 29 %, but at these node charges chgtol is the truncation-error floor of every node, so it acts like a trtol of 30 and was not taken. Six pieces side by side used the same CPU as one alone, and eight with other work beside them 15 to 20 % more. Nine in ten of the points fall in the 2.5 ns after each rising and each falling clock edge, where the clock tree, the interface's 758 transistors and the read path switch.
 
-What was taken: the column bench, which stepped at most 50 ps through its quiet phases (ngspice's default maximum step is the print step), now steps up to 0.5 ns there, for a third less CPU at tt with the same code and read-of-1 margin and SAE timing within 3 ps; the retention deck steps up to 2 ns and bypasses as the checker decks do, with the same errors and calibration cycles at tt (952 s of CPU against 1,080 s in the CI of daafc67, on a busier machine). code_sweep and the standby deck at 2 ns steps gave the same figures (first pass 2 and the same swings at tt, 2.33 uA at ff, 1.95 V, 125 C) for no saving, so they keep theirs.
+What was taken: the retention deck steps up to 2 ns and bypasses as the checker decks do, with the same errors and calibration cycles at tt (952 s of CPU against 1,080 s in the CI of daafc67, on a busier machine). code_sweep and the standby deck at 2 ns steps gave the same figures (first pass 2 and the same swings at tt, 2.33 uA at ff, 1.95 V, 125 C) for no saving, so they keep their steps. The column bench steps at most 50 ps, ngspice's default maximum step for its 50 ps print step. Up to 0.5 ns in the quiet phases took a third off its CPU at tt with the same code, but at ss it moved SAE's delay after RWL from 403 to 413 ps, where the same deck at trtol=1 gives 398 ps, so the bench keeps its steps.
 
 ## Read-of-0 margin taken after SAE
-The column bench took the read-of-0 margin as the minimum of VREF - RBL over the window from SAE's midpoint to the latch's decision, and ngspice's min starts at the first time point inside the window. With the bench's 50 ps steps that point lay up to 50 ps after SAE, while the RBL of a read of 0 falls by about 2.5 mV a ps there, so the printed margin ran up to about 120 mV high (99 mV at tt in the CI of daafc67). With 0.5 ns steps in the quiet phases the same read printed 19 mV. The bench now takes the level at SAE by interpolation as well, and prints -18 mV at tt: at SAE's midpoint the RBL of a read of 0 is still 18 mV above VREF, and the latch, whose tail conducts before SAE's midpoint and which decides about 0.5 ns later, reads it right with the RBL by then far below VREF. The earlier read-of-0 figures (README, doc/column_mc.md before this run, doc/crossings.md and doc/drift.md) came from the old measure.
+The column bench took the read-of-0 margin as the minimum of VREF - RBL over the window from SAE's midpoint to the latch's decision, and ngspice's min starts at the first time point inside the window. With the bench's 50 ps steps that point lay up to 50 ps after SAE, while the RBL of a read of 0 falls by about 2.5 mV a ps there, so the printed margin ran up to about 120 mV high (99 mV at tt in the CI of daafc67), and a run with other steps printed 19 mV for the same read. The bench now takes the level at SAE by interpolation as well, which gave -18 mV at tt in that run: at SAE's midpoint the RBL of a read of 0 is still 18 mV above VREF, and the latch, whose tail conducts before SAE's midpoint and which decides about 0.5 ns later, reads it right with the RBL by then far below VREF. The earlier read-of-0 figures (README, doc/column_mc.md before this run, doc/crossings.md and doc/drift.md) came from the old measure.
