@@ -38,4 +38,4 @@ No row was missed at the crossings.
 
 - The first read after an idle cycle at ff, 1.6 V and -40 C had shown 13.7 ps against a back-to-back read in the earlier crossings. It was the timing deck's time step, not the circuit (doc/failures.md), and at trtol=1 that deck gives 3.6 ps there.
 - code_sweep's first pass sits on the lower bound of its row (code 1) at ff_cold_low and sf_hot. The column bench's own trim search passes first at code 2 there and reads with code 3.
-- The column bench's read of 0 at the trim code leaves the RBL above VREF at SAE's midpoint at three crossings (101 mV at ff_cold_low, 172 mV at fs_cold and 179 mV at ss_passives_low) and still reads right. The 4/0.15 input pair's tail conducts before SAE's midpoint, the latch decides 750 to 1,270 ps after SAE, and its kick pulls the RBL down by up to 190 mV, so the RBL at SAE no longer measures the read of 0 by itself. The replica column has the same drawn latch and calibrates on the same behaviour, which is what the design review's DR35 asked for; its mismatch behaviour is in doc/column_mc.md. These read-of-0 figures come from the column bench's rerun at the seven crossings on commit 9c88b4c's circuits with the margin taken at SAE by interpolation (design review, DR38); before, the margin was the first time point after SAE and read up to about 120 mV high.
+- The column bench's read of 0 at the trim code leaves the RBL above VREF at SAE's midpoint at three crossings (101 mV at ff_cold_low, 172 mV at fs_cold and 179 mV at ss_passives_low) and still reads right. The 4/0.15 input pair's tail conducts before SAE's midpoint, the latch decides 750 to 1,270 ps after SAE, and its kick pulls the RBL down by up to 190 mV, so the RBL at SAE no longer measures the read of 0 by itself. The replica column has the same drawn latch and calibrates on the same behaviour, which is what the design review's DR35 asked for; its mismatch behaviour is in doc/column_mc.md. These read-of-0 figures come from the column bench's rerun at the seven crossings (`signoff sim runs/crossings.toml column`, 2026-12-26, 16:21 to 16:45 UTC, on the tree of commit 13d54dd) with the margin taken at SAE by interpolation (design review, DR38); before, the margin was the first time point after SAE and read up to about 120 mV high.
