@@ -101,7 +101,7 @@ layout-png: build/gds/canter_column.gds build/gds/canter_replica_column.gds
 	klayout -zz -r layout/snapshot.py -rd gds=build/gds/canter_column.gds -rd png=doc/canter_column.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	klayout -zz -r layout/snapshot.py -rd gds=build/gds/canter_replica_column.gds -rd png=doc/canter_replica_column.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# DR3 outside CI for time: 30 mismatch samples of the column deck at tt, ss and fs (about 225 CPU minutes)
+# DR3 outside CI for time: 30 mismatch samples of the column deck at tt, ss and fs (about 490 CPU minutes)
 column-mc: rtl layout
 	$(SIGNOFF) sim mc/column_mc.toml column_mc -j $(JOBS) --out build/column_mc
 

@@ -200,10 +200,10 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR38
      - The column bench took the read-of-0 margin as a min over the window from SAE to the decision, which starts at the first time point inside it, up to 50 ps after SAE while the RBL falls about 2.5 mV a ps. The margin printed up to about 120 mV high (99 mV at tt), and a run with other time steps gave 19 mV for the same read.
      - a margin figure that depends on the time step
-     - The bench also takes VREF - RBL at SAE by interpolation. At SAE's midpoint a read of 0 at the trim code still has its RBL a little above VREF at tt (about -20 mV), and the latch reads it right because its tail conducts before SAE's midpoint and it decides about 0.5 ns later.
+     - The bench also takes VREF - RBL at SAE by interpolation. At SAE's midpoint a read of 0 at the trim code still has its RBL above VREF at tt and sf (-26 and -50 mV in the clean-clone CI), and the latch reads it right because its tail conducts before SAE's midpoint and it decides about 0.5 ns later.
      - column bench (read0_margin_mv, printed), `make column-mc` (doc/column_mc.md)
    * - DR39
-     - CI's summed CPU is 310 minutes against 200, and a checker run takes 19 to 21 minutes. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), a device's load costs more the more devices a deck holds (2.9 us at 500, 5.8 us at 2,000), and a checker time point takes 4.4 Newton iterations at 17 ms each for 4,222 devices. Nine in ten points fall within 2.5 ns of a clock edge.
+     - CI's summed CPU is 310 to 321 minutes against 200 (clean-clone runs of daafc67 and 5ae5cbf), and a checker run takes 16 to 23 minutes. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), a device's load costs more the more devices a deck holds (2.9 us at 500, 5.8 us at 2,000), and a checker time point takes 4.4 Newton iterations at 17 ms each for 4,222 devices. Nine in ten points fall within 2.5 ns of a clock edge.
      - CI time on a two-core machine
      - Not met. The tolerances that would cut it (chgtol, trtol) loosen the truncation error that the StrongARM's decision needs; the retention deck now steps up to 2 ns with bypass, as the checker decks do.
      - pending cpu_budget

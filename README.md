@@ -28,7 +28,7 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit daafc67 (2026-12-26, 12:36 to 13:36 UTC, with a copy of the shared lock beside the clone, exit 0). Its `signoff run signoff/canter.toml` met all 36 spec items and caught its three planted faults, and all three configurations ended SIGNOFF PASS. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, before the latch, replica and wordline driver changes since.
+The figures below come from the `.ci/run` on a clean clone of commit 5ae5cbf (2026-12-26, 17:44 to 18:43 UTC, with a copy of the shared lock beside the clone, exit 0). Its `signoff run signoff/canter.toml` met all 36 spec items and caught its three planted faults, and all three configurations ended SIGNOFF PASS. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, before the latch, replica and wordline driver changes since.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures below come from the `.ci/run` on a clean clone of commit daafc67 (20
 | read current at 50 MHz (mA) | 1 (at tt) | 0.258 | 0.226 | 0.292 | 0.222 | 0.238 | extracted |
 | retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | | extracted |
 | read of 1 margin at SAE, column bench (mV) | 39 (own row, ss ff fs) | 255 | 240 | 257 | 232 | 230 | extracted |
-| read of 0 margin at SAE, column bench (mV) | printed | 99 | 97 | 115 | 15 | 329 | extracted |
+| read of 0 margin at SAE, column bench (mV) | printed | -26 | 79 | 91 | -50 | 284 | extracted |
 | column bench code | | 3 | 4 | 3 | 3 | 4 | extracted |
 | column bench errors | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
 | replica to data RBL capacitance | 1.55 (own row) | 1.75 | 1.86 | 1.64 | 1.76 | 1.73 | both RBLs extracted |
@@ -63,11 +63,11 @@ The figures below come from the `.ci/run` on a clean clone of commit daafc67 (20
 | controller bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | | | | | RTL and routed netlist |
 | controller worst slack, slow and fast Liberty, 5 % derate (ns) | 0 | 0.59 and 0.14 | | | | | routed netlist |
 
-The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at every corner. Read current is a row at tt; the other corners are the checker's printed figure. The read of 0 at the column bench's trim code reads right at every corner, and at sf its RBL is only 15 mV under VREF at SAE's midpoint: the 4/0.15 input pairs decide 0.6 to 1.4 ns after SAE and kick the RBL down by 140 to 220 mV as SAE rises, so the RBL at SAE is no longer the whole read-of-0 margin. The replica column carries the same drawn latch, so calibration tunes on that same behaviour (design review, DR35).
+The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at every corner. Read current is a row at tt; the other corners are the checker's printed figure. The read of 0 at the column bench's trim code reads right at every corner, although at tt and sf its RBL is still 26 and 50 mV above VREF at SAE's midpoint (the bench now takes that level by interpolation, design review DR38): the 4/0.15 input pair's tail conducts before SAE's midpoint, its outputs split 0.3 to 0.6 ns after it, and its kick pulls the RBL down by 140 to 220 mV as SAE rises, so the RBL at SAE is no longer the whole read-of-0 margin. The replica column carries the same drawn latch, so calibration tunes on that same behaviour (design review, DR35).
 
 The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner, from the drawn data latch and the drawn replica's own latch, and then reads one column of the three-column extraction from the clock pin to Q at the model's code. It takes the read-current sigma from 400 read stacks (7.4 % at tt, 10.0 % at ss) and each latch's offset sigma from 60 samples, spreads the code that each die calibrates to by the replica's own mismatch, and gives the share of dies with a bit that reads wrong with the 90 % band of its sample counts. In the CI run above it gave 1.4 x 10^-7 ppm at tt and 0.127 ppm at ss against 0.25 ppm. `make model-sweep` on commit 3b7f6dc, the same circuits, gave bands of 7 x 10^-10 to 2 x 10^-5 ppm at tt and 0.006 to 2.4 ppm at ss, 10^-13 ppm at ff and 2 x 10^-10 ppm at sf, and 2.16 ppm at fs (band 0.16 to 25 ppm), which is over the 0.25 ppm of the row at a corner where CI does not judge it (doc/model_die.csv). Its calibrated codes are 3, 3, 3, 2 and 4 (tt, ss, ff, sf, fs) against the checker's 3, 3, 3, 2 and 3. doc/datasheet.md carries the curves.
 
-The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make crossings` ran every block bench at seven crossings of the specification's ranges on these circuits with no row missed (doc/crossings.md). `make drift` (doc/drift.md, on 42e88fc) and `make column-mc` (doc/column_mc.md, on 0b2f41d) have not been rerun on the mirrored latch and the drawn replica.
+The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make crossings` ran every block bench at seven crossings of the specification's ranges on these circuits with no row missed (doc/crossings.md). `make column-mc` ran its 90 samples on these circuits (tree of 13d54dd) with no error and no CAL_FAIL, and doc/column_mc.md sets its codes and margins beside the model's share of failing dies. The column bench was rerun at the seven crossings with the read-of-0 margin taken at SAE by interpolation (doc/crossings.md). `make drift` (doc/drift.md, on 42e88fc) has not been rerun on the mirrored latch and the drawn replica, and its read-of-0 figures come from the older measure.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 
@@ -156,4 +156,4 @@ The whole-macro decks run the controller as logic, so the read current row does 
 
 A whole-macro run holds about 4,200 kit devices plus the drawn columns' parasitic capacitors, and about 1.15 us of transient: calibration, 16 writes, 16 back-to-back reads and, in the checkerboard run, a read, idle and write sequence that checks Q is held. Every run uses KLU, Gear and trtol=3, and one thread. ngspice lowers trtol to 1 in any deck with XSPICE devices, which every whole-macro deck has, so the configuration sets xtrtol=3 for those. The checker decks set bypass=1 themselves (design review, DR31). The cells' starting states come from forcing sources released 0.2 ns into the run rather than from `.ic` lines, because ngspice spends about a minute of every operating point on 256 `.ic` nodes (doc/failures.md).
 
-The `.ci/run` on a clean clone of daafc67 took 60 minutes of wall time (3,592 s for `make test`) and 310 minutes of summed CPU (18,424 s of user and 153 s of system time of all its processes, from /usr/bin/time), with up to seven runs side by side on 8 cores. That is over both the project's 200-minute budget and the 150 minutes that the current step aims at, and it stands in signoff/pending as cpu_budget. The checkerboard runs that started first took 19.5 to 24 minutes each by their run folders' timestamps, so the ten checker runs alone are about 215 minutes. In a 250 ns piece of the checker with `rusage` (tt) the transient spent about 70 % of its time loading the devices, at about 4.4 Newton iterations a time point with 22 % of the points rejected, and the circuit of this step costs within 3 % of the earlier one per simulated nanosecond. The same piece ran 13 % faster at xtrtol=5 and 20 % faster at xtrtol=7, and a full checker at tt on the circuits of 8ef2408 took 22 minutes of CPU in this session, with other runs beside it, against the 11 to 14 minutes per checker in the CI of 42e88fc on an earlier machine, so most of the rise comes from the machine rather than from this step's circuits.
+The `.ci/run` on a clean clone of 5ae5cbf took 58 minutes of wall time (3,502 s for `make test`) and 321 minutes of summed CPU (19,108 s of user and 167 s of system time of all its processes, from /usr/bin/time), with up to seven runs side by side on 8 cores, against 310 minutes for daafc67 on the same circuits. That is over both the project's 200-minute budget and the 150 minutes that the current step aims at, and it stands in signoff/pending as cpu_budget. By their run folders' timestamps the ten checker runs took 16.0 to 23.3 minutes each, 201 minutes together, and retention 13.4 minutes (18.0 before it stepped up to 2 ns with bypass). In a 300 ns piece of the checker with `rusage` (tt) a time point took 4.4 Newton iterations of about 17 ms for the 4,222 kit transistors, 68 % of it loading the devices, and 21 % of the points were rejected by the truncation error, none by Newton failures. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), and a device's load costs more the more devices a deck holds, so a whole-macro deck is slow per device. The options that would cut the checker (a looser chgtol or trtol, 13 to 29 % on the piece) loosen the truncation error that the StrongARM's decision needs (doc/failures.md, design review DR39).

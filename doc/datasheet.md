@@ -79,7 +79,7 @@ CODE     ==0=================================================== .. ====X c+1
 EN       xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx .. xxxxxx| user
 ```
 
-In the clean-clone CI run of daafc67 the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss, ff and fs and 2 at sf. The read-timing model predicts the same codes except at fs, where it gives 4. The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check).
+In the clean-clone CI run of 5ae5cbf the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss, ff and fs and 2 at sf. The read-timing model predicts the same codes except at fs, where it gives 4. The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check).
 
 ### Read and write
 
@@ -95,7 +95,7 @@ Q          ================ old =========X======= word 5 ================== (hel
                          |<- t_access -->|
 ```
 
-t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of daafc67 it was 1.75 ns at ff to 3.46 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.81 % at tt. The CI run measured 0.258 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
+t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of 5ae5cbf it was 1.75 ns at ff to 3.46 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.81 % at tt. The CI run measured 0.258 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
 
 Setup and hold times have not been characterised. In the testbenches the inputs change at the CLK fall (100 ps edges through 1 kOhm), so they are set up half a cycle before the CLK rise that samples them and held half a cycle after it.
 
@@ -103,14 +103,14 @@ Setup and hold times have not been characterised. In the testbenches the inputs 
 
 RST_N low stops the macro at once, with no clock edge needed. The divider, precharge and wordlines go off and the cells keep their data. RST_N must stay high for one full cycle after the edge that samples the last write before a sleep, because RST_N low clears the write enable and the write wordline is due about 1 ns after the edge (the project overview, section Ports). When RST_N rises again the macro recalibrates and the data written before the sleep reads back (retention row in the table).
 
-The standby current was 2.33 uA at ff, 1.95 V and 125 C in the clean-clone CI run of daafc67, against 20 uA (specification) and 8 uA (stretch). The periphery alone drew 2.21 uA there. Its dependence on temperature is given under Curves, from runs on the earlier circuits of 42e88fc (1.80 uA at that point), which have not been repeated on the wider latch and the faster SAE driver.
+The standby current was 2.33 uA at ff, 1.95 V and 125 C in the clean-clone CI run of 5ae5cbf, against 20 uA (specification) and 8 uA (stretch). The periphery alone drew 2.21 uA there. Its dependence on temperature is given under Curves, from runs on the earlier circuits of 42e88fc (1.80 uA at that point), which have not been repeated on the wider latch and the faster SAE driver.
 
 ## Electrical characteristics
 
 The whole-macro benches (checkerboard, inverse checkerboard, retention and standby) simulate the extracted netlist of the drawn read column in all 16 data columns, with the rest of the macro (replica column, decoder, timing, delay line, reference, interface) as schematic. These are marked "macro, extracted column". The column bench runs one extracted column, and the code sweep and RBL load benches carry the extracted column's RBL. Block benches marked "schematic" run the block's schematic with estimated wire loads. Rows with samples use fixed-seed mismatch.
 
-<!-- generated by scripts/datasheet.py from clean-clone CI run of daafc67: rerun the script, do not edit the table -->
-### Electrical characteristics, clean-clone CI run of daafc67
+<!-- generated by scripts/datasheet.py from clean-clone CI run of 5ae5cbf: rerun the script, do not edit the table -->
+### Electrical characteristics, clean-clone CI run of 5ae5cbf
 
 Rows of the specification:
 
@@ -167,7 +167,7 @@ Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacita
 
 ![read access and calibrated code against corner](plot_access_code.png)
 
-Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of daafc67.
+Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of 5ae5cbf.
 
 ![standby current against temperature](plot_standby_temp.png)
 
@@ -197,5 +197,6 @@ The drawn read column (16 cells, precharge, write driver and sense latch), rende
 The following stand open in the project's list of open items.
 
 - The model gives 2.16 ppm of dies with a bit that reads wrong at fs (band 0.16 to 25 ppm) in `make model-sweep` on 3b7f6dc, against the project's own 0.25 ppm, which CI holds at tt and ss (1.4 x 10^-7 and 0.127 ppm in the CI run above).
-- The column mismatch run (30 samples at tt, ss and fs) is too long for CI and is run by `make column-mc`. It was last run on commit 0b2f41d (no error) and has not been repeated on the mirrored latch and the drawn replica.
-- Each cell still takes the latch row's 15.12 um pitch (76 um2 a cell, about 111 um2 a bit with the column's periphery).
+- Each cell still takes the latch row's 15.12 um pitch (76 um2 a cell, about 111 um2 a bit with the column's periphery). A column with the cell at its own 5.77 um pitch (8.48 um2 a cell, 27.1 um2 a bit) is drawn but not yet part of the macro, because its lighter RBL lets the latch's kick pull a read of 1 under VREF.
+
+The column mismatch run (`make column-mc`, 30 samples at each of tt, ss and fs, outside CI for its length) read every sample right on these circuits (doc/column_mc.md).
