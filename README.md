@@ -112,7 +112,7 @@ The sense latch is an NMOS-input StrongARM with all four inner nodes reset while
 
 The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench, which runs at trtol=1 because its steps at trtol=3 left up to 14 ps of numerical difference between reads), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its 6.72/3.36 driver carries 17 latches, the drawn columns' SAE wire (13.5 fF each) and the tree, about 340 fF. The input pairs' kick helps every read of 0, so with the drawn replica the earlier 5.04/2.52 driver fired SAE late enough for code 0 to pass at tt, and the faster driver puts the first passing code at 2 there.
 
-The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction.
+The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction. A column with each cell at its own 5.77 um pitch (8.48 um2 a cell, 27.1 um2 a bit, DRC and LVS clean) is drawn on the branch dr37 but is not part of the macro yet: its data RBL falls to 19.9 fF, and the latch's kick then pulls a read of 1 under VREF (design review, DR40; signoff/pending, cell_pitch).
 
 The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place with a substrate tap where the storage halves would be, and the driver gate of each stack is tied to the VDD track in even rows and to the VSS track in odd rows. It has the data column's precharge, latch rows and edge dummies. The write driver's row is left blank and holds the RBL's MIM capacitor (cap_mim_m3_1, 3.67 um square), whose bottom plate goes to the VSS lane and whose top plate reaches the RBL lane through metal 4 and a metal 3 pad. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
 
