@@ -6,7 +6,7 @@ The runs use the column bench (benches/column.sp) with `sweep = 1`, which reads 
 
 ## How it was run
 
-`make drift` (scripts/drift.py) ran 20 of 20 sweeps (5 corners, 4 extremes each) with nominal devices, on the netlists that signoff/canter.toml selected at the time. The sweeps finished between 2026-12-26 01:30 and 02:04 UTC.
+`make drift` (scripts/drift.py) ran 20 of 20 sweeps (5 corners, 4 extremes each) with nominal devices, on the netlists that signoff/canter.toml selected at the time. The sweeps finished between 2026-12-26 19:03 and 19:27 UTC.
 
 ## Calibrated codes
 
@@ -14,11 +14,11 @@ The netlist column is a hash of the cells and subcircuits that each corner's swe
 
 | corner | 1.6 V, -40 C | 1.6 V, 125 C | 1.95 V, -40 C | 1.95 V, 125 C | netlist |
 |---|---|---|---|---|---|
-| tt | 3 | 3 | 4 | 4 | 378ad70a |
-| ss | 4 | 4 | 4 | 4 | 378ad70a |
-| ff | 3 | 3 | 4 | 4 | 378ad70a |
-| sf | 3 | 3 | 3 | 3 | 378ad70a |
-| fs | 3 | 4 | 4 | 4 | 378ad70a |
+| tt | 3 | 3 | 3 | 3 | 24c91f04 |
+| ss | 4 | 4 | 4 | 4 | 24c91f04 |
+| ff | 3 | 3 | 3 | 3 | 24c91f04 |
+| sf | 3 | 3 | 3 | 3 | 24c91f04 |
+| fs | 3 | 4 | 4 | 4 | 24c91f04 |
 
 ## Cross-check
 
@@ -28,47 +28,47 @@ Each cell gives the errors of the two data reads and the read-1 and read-0 margi
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 270 / 105 mV | 0 errors, 329 / 156 mV | 0 errors, 325 / 251 mV |
-| 1.6 V, 125 C (3) | 0 errors, 274 / 72 mV | (own) | 0 errors, 329 / 156 mV | 0 errors, 325 / 251 mV |
-| 1.95 V, -40 C (4) | 0 errors, 273 / 334 mV | 0 errors, 269 / 481 mV | (own) | 0 errors, 325 / 686 mV |
-| 1.95 V, 125 C (4) | 0 errors, 273 / 334 mV | 0 errors, 269 / 481 mV | 0 errors, 329 / 584 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 227 / -22 mV | 0 errors, 277 / -54 mV | 0 errors, 269 / 75 mV |
+| 1.6 V, 125 C (3) | 0 errors, 234 / -110 mV | (own) | 0 errors, 277 / -54 mV | 0 errors, 269 / 75 mV |
+| 1.95 V, -40 C (3) | 0 errors, 234 / -110 mV | 0 errors, 227 / -22 mV | (own) | 0 errors, 269 / 75 mV |
+| 1.95 V, 125 C (3) | 0 errors, 234 / -110 mV | 0 errors, 227 / -22 mV | 0 errors, 277 / -54 mV | (own) |
 
 ### ss
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (4) | (own) | 0 errors, 271 / 337 mV | 0 errors, 331 / 401 mV | 0 errors, 328 / 526 mV |
-| 1.6 V, 125 C (4) | 0 errors, 276 / 126 mV | (own) | 0 errors, 331 / 401 mV | 0 errors, 328 / 526 mV |
-| 1.95 V, -40 C (4) | 0 errors, 276 / 126 mV | 0 errors, 271 / 337 mV | (own) | 0 errors, 328 / 526 mV |
-| 1.95 V, 125 C (4) | 0 errors, 276 / 126 mV | 0 errors, 271 / 337 mV | 0 errors, 331 / 401 mV | (own) |
+| 1.6 V, -40 C (4) | (own) | 0 errors, 233 / 324 mV | 0 errors, 285 / 237 mV | 0 errors, 277 / 486 mV |
+| 1.6 V, 125 C (4) | 0 errors, 240 / 79 mV | (own) | 0 errors, 285 / 237 mV | 0 errors, 277 / 486 mV |
+| 1.95 V, -40 C (4) | 0 errors, 240 / 79 mV | 0 errors, 233 / 324 mV | (own) | 0 errors, 277 / 486 mV |
+| 1.95 V, 125 C (4) | 0 errors, 240 / 79 mV | 0 errors, 233 / 324 mV | 0 errors, 285 / 237 mV | (own) |
 
 ### ff
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 266 / 182 mV | 0 errors, 325 / 198 mV | 0 errors, 320 / 361 mV |
-| 1.6 V, 125 C (3) | 0 errors, 271 / 56 mV | (own) | 0 errors, 325 / 198 mV | 0 errors, 320 / 361 mV |
-| 1.95 V, -40 C (4) | 0 errors, 271 / 376 mV | 0 errors, 266 / 572 mV | (own) | 0 errors, 320 / 769 mV |
-| 1.95 V, 125 C (4) | 0 errors, 271 / 376 mV | 0 errors, 266 / 572 mV | 0 errors, 326 / 548 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 217 / 4 mV | 0 errors, 267 / -48 mV | 0 errors, 257 / 91 mV |
+| 1.6 V, 125 C (3) | 0 errors, 226 / -101 mV | (own) | 0 errors, 267 / -48 mV | 0 errors, 257 / 91 mV |
+| 1.95 V, -40 C (3) | 0 errors, 226 / -101 mV | 0 errors, 217 / 4 mV | (own) | 0 errors, 257 / 91 mV |
+| 1.95 V, 125 C (3) | 0 errors, 226 / -101 mV | 0 errors, 217 / 4 mV | 0 errors, 267 / -48 mV | (own) |
 
 ### sf
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 268 / 343 mV | 0 errors, 328 / 350 mV | 0 errors, 324 / 579 mV |
-| 1.6 V, 125 C (3) | 0 errors, 273 / 211 mV | (own) | 0 errors, 328 / 350 mV | 0 errors, 324 / 579 mV |
-| 1.95 V, -40 C (3) | 0 errors, 273 / 211 mV | 0 errors, 268 / 343 mV | (own) | 0 errors, 324 / 579 mV |
-| 1.95 V, 125 C (3) | 0 errors, 273 / 211 mV | 0 errors, 268 / 343 mV | 0 errors, 328 / 350 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 222 / 137 mV | 0 errors, 274 / 62 mV | 0 errors, 264 / 255 mV |
+| 1.6 V, 125 C (3) | 0 errors, 232 / -50 mV | (own) | 0 errors, 274 / 62 mV | 0 errors, 264 / 255 mV |
+| 1.95 V, -40 C (3) | 0 errors, 232 / -50 mV | 0 errors, 222 / 137 mV | (own) | 0 errors, 264 / 255 mV |
+| 1.95 V, 125 C (3) | 0 errors, 232 / -50 mV | 0 errors, 222 / 137 mV | 0 errors, 274 / 62 mV | (own) |
 
 ### fs
 
 | calibrated at (code) | read at 1.6 V, -40 C | read at 1.6 V, 125 C | read at 1.95 V, -40 C | read at 1.95 V, 125 C |
 |---|---|---|---|---|
-| 1.6 V, -40 C (3) | (own) | 0 errors, 270 / -54 mV | 0 errors, 330 / 142 mV | 0 errors, 327 / 133 mV |
-| 1.6 V, 125 C (4) | 0 errors, 274 / 168 mV | (own) | 0 errors, 330 / 333 mV | 0 errors, 327 / 523 mV |
-| 1.95 V, -40 C (4) | 0 errors, 274 / 168 mV | 0 errors, 270 / 290 mV | (own) | 0 errors, 327 / 523 mV |
-| 1.95 V, 125 C (4) | 0 errors, 274 / 168 mV | 0 errors, 270 / 290 mV | 0 errors, 330 / 333 mV | (own) |
+| 1.6 V, -40 C (3) | (own) | 0 errors, 230 / -123 mV | 0 errors, 280 / -140 mV | 0 errors, 273 / -65 mV |
+| 1.6 V, 125 C (4) | 0 errors, 236 / 118 mV | (own) | 0 errors, 280 / 228 mV | 0 errors, 274 / 430 mV |
+| 1.95 V, -40 C (4) | 0 errors, 236 / 118 mV | 0 errors, 230 / 284 mV | (own) | 0 errors, 274 / 430 mV |
+| 1.95 V, 125 C (4) | 0 errors, 236 / 118 mV | 0 errors, 230 / 284 mV | 0 errors, 280 / 228 mV | (own) |
 
 ## Result
 
-All 60 cross reads were free of errors. The smallest read-1 margin was 266 mV and the smallest read-0 margin -54 mV.
+All 60 cross reads were free of errors. The smallest read-1 margin was 217 mV and the smallest read-0 margin -140 mV.
