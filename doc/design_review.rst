@@ -200,7 +200,7 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR38
      - The column bench took the read-of-0 margin as a min over the window from SAE to the decision, which starts at the first time point inside it, up to 50 ps after SAE while the RBL falls about 2.5 mV a ps. The margin printed up to about 120 mV high (99 mV at tt), and a run with other time steps gave 19 mV for the same read.
      - a margin figure that depends on the time step
-     - The bench also takes VREF - RBL at SAE by interpolation. At SAE's midpoint a read of 0 at the trim code still has its RBL above VREF at tt and sf (-26 and -50 mV in the clean-clone CI), and the latch reads it right because its tail conducts before SAE's midpoint and it decides about 0.5 ns later.
+     - The bench also takes VREF - RBL at SAE by interpolation. At SAE's midpoint a read of 0 at the trim code still has its RBL above VREF at tt and sf (-26 and -50 mV in the clean-clone CI), and the latch reads it right because its tail conducts before SAE's midpoint and its outputs split 0.3 to 0.6 ns later (column_mc).
      - column bench (read0_margin_mv, printed), `make column-mc` (doc/column_mc.md)
    * - DR39
      - CI's summed CPU is 310 to 321 minutes against 200 (clean-clone runs of daafc67 and 5ae5cbf), and a checker run takes 16 to 23 minutes. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), a device's load costs more the more devices a deck holds (2.9 us at 500, 5.8 us at 2,000), and a checker time point takes 4.4 Newton iterations at 17 ms each for 4,222 devices. Nine in ten points fall within 2.5 ns of a clock edge.
@@ -210,5 +210,5 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR40
      - On the cell at its own pitch (DR37) the data RBL falls from 37.5 to 19.9 fF, so the 4/0.15 input pair's kick on the floating RBL grows from about 180 to 342 mV at tt and a read of 1 sinks under VREF before the latch decides: read1_margin -28.7 to 18.0 mV against 39 at the five corners. The lighter RBL also lets the replica pass at code 0 at tt.
      - read of 1 on the dense column
-     - Not mended. Extra load on the data RBL (8 fF gave 57 to 76 mV at the five corners in the column_alone deck) gives back part of the saving; the kick can also be cancelled in the latch. The delay line is retuned afterwards.
+     - Not mended. Extra load on the data RBL (8 fF gave 57 to 76 mV at the five corners in the column_alone deck) gives back part of the saving; dummy input devices driven from SAE cancel the kick in the latch (a study on the branch; cross-coupled neutralisation capacitors made it worse). The delay line is retuned afterwards.
      - pending cell_pitch; on the branch, signoff/canter_column.toml (row column_read1_margin) and code_sweep (row replica_first_pass)

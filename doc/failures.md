@@ -144,4 +144,4 @@ A second study took 300 ns pieces of the checker at tt (calibration only, `rusag
 What was taken: the retention deck steps up to 2 ns and bypasses as the checker decks do, with the same errors and calibration cycles at tt (952 s of CPU against 1,080 s in the CI of daafc67, on a busier machine). code_sweep and the standby deck at 2 ns steps gave the same figures (first pass 2 and the same swings at tt, 2.33 uA at ff, 1.95 V, 125 C) for no saving, so they keep their steps. The column bench steps at most 50 ps, ngspice's default maximum step for its 50 ps print step. Up to 0.5 ns in the quiet phases took a third off its CPU at tt with the same code, but at ss it moved SAE's delay after RWL from 403 to 413 ps, where the same deck at trtol=1 gives 398 ps, so the bench keeps its steps.
 
 ## Read-of-0 margin taken after SAE
-The column bench took the read-of-0 margin as the minimum of VREF - RBL over the window from SAE's midpoint to the latch's decision, and ngspice's min starts at the first time point inside the window. With the bench's 50 ps steps that point lay up to 50 ps after SAE, while the RBL of a read of 0 falls by about 2.5 mV a ps there, so the printed margin ran up to about 120 mV high (99 mV at tt in the CI of daafc67), and a run with other steps printed 19 mV for the same read. The bench now takes the level at SAE by interpolation as well, and in the clean-clone CI that followed it printed -26 mV at tt and -50 mV at sf: at SAE's midpoint the RBL of a read of 0 is still a few tens of mV above VREF there, and the latch, whose tail conducts before SAE's midpoint and which decides about 0.5 ns later, reads it right with the RBL by then far below VREF. The README, doc/column_mc.md, doc/crossings.md and doc/drift.md now carry the new measure.
+The column bench took the read-of-0 margin as the minimum of VREF - RBL over the window from SAE's midpoint to the latch's decision, and ngspice's min starts at the first time point inside the window. With the bench's 50 ps steps that point lay up to 50 ps after SAE, while the RBL of a read of 0 falls by about 2.5 mV a ps there, so the printed margin ran up to about 120 mV high (99 mV at tt in the CI of daafc67), and a run with other steps printed 19 mV for the same read. The bench now takes the level at SAE by interpolation as well, and in the clean-clone CI that followed it printed -26 mV at tt and -50 mV at sf: at SAE's midpoint the RBL of a read of 0 is still a few tens of mV above VREF there, and the latch, whose tail conducts before SAE's midpoint and whose outputs split 0.3 to 0.6 ns later (column_mc), reads it right with the RBL by then far below VREF. The README, doc/column_mc.md, doc/crossings.md and doc/drift.md now carry the new measure.
