@@ -911,7 +911,7 @@ class Column:
 # Replica column: the data column's rows with the storage halves left out. Each read stack keeps
 # its place and its RBL contact, and its driver gate goes to VDD in even rows (a read of 0) and to
 # VSS in odd rows.
-REPLICA_MIM_NM = 2500
+REPLICA_MIM_NM = 2600
 REPLICA_UNUSED_LANES = ("WBL", "WBLB", "D", "db")
 
 
@@ -1038,6 +1038,7 @@ def write(path, name, columns, dummies, kind=Column):
         top.shapes(layer).insert(region)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
+    column.box = top.dbbox()
     return column
 
 
@@ -1049,13 +1050,11 @@ def main():
     column = write(Path(args.out) / "canter_column.gds", "canter_column", 1, not args.no_dummies)
     write(Path(args.out) / "canter_column3.gds", "canter_column3", 3, not args.no_dummies)
     replica = write(Path(args.out) / "canter_replica_column.gds", "canter_replica_column", 1, not args.no_dummies, ReplicaColumn)
-    cell = column.cell
-    area = column.pitch * column.height / NM**2
-    print(f"canter_column: width {column.pitch / NM:.2f} um, height {column.height / NM:.2f} um, "
-          f"{area / ROWS:.1f} um2 a bit; bit cell {cell.width / NM:.2f} x {cell.height / NM:.2f} um, "
+    cell, box = column.cell, column.box
+    print(f"canter_column: width {box.width():.2f} um, height {box.height():.2f} um, "
+          f"{box.width() * box.height() / ROWS:.1f} um2 a bit; bit cell {cell.width / NM:.2f} x {cell.height / NM:.2f} um, "
           f"{cell.width * cell.height / NM**2:.2f} um2")
-    print(f"canter_replica_column: width {replica.pitch / NM:.2f} um, height {replica.height / NM:.2f} um")
-
+    print(f"canter_replica_column: width {replica.box.width():.2f} um, height {replica.box.height():.2f} um")
 
 if __name__ == "__main__":
     main()
