@@ -487,7 +487,7 @@ class BitCell:
     both can reach the other side's drains through poly contacts in the gap between B and C.
     """
 
-    def __init__(self, stack="stack.read"):
+    def __init__(self, stack="stack.read", frame=None):
         contact, gate = rule("contact.size"), size("cell.access")[1]
         half = contact // 2
         pad_x, pad_y = contact + 2 * rule("poly.contact_end"), contact + 2 * rule("poly.contact")
@@ -541,6 +541,10 @@ class BitCell:
                       ("VSS", self.width - edge - lane, self.width - edge)]
         if rbl[0] - edge - lane < RBL_SPACE or self.lanes[5][1] - self.lanes[4][2] < RBL_SPACE:
             raise ValueError("the RBL space or the edge lanes do not fit")
+
+        # a replica stack takes the data cell's width and lanes, whatever its own size
+        if frame:
+            self.width, self.lanes = frame.width, frame.lanes
 
     def lane(self, net, which=0):
         return [(left, right) for name, left, right in self.lanes if name == net][which]
@@ -733,8 +737,8 @@ class TapRow:
     boundary, whose diffusion reaches half a contact past it, so the taps keep a diffusion space
     from there; the far side keeps the well half a well space from the periphery's wells."""
 
-    def __init__(self, cell, nets):
-        self.cell, self.nets = cell, nets
+    def __init__(self, cell, nets, dummy=True):
+        self.cell, self.nets, self.dummy = cell, nets, dummy
         contact, half = rule("contact.size"), rule("contact.size") // 2
         overhang = half + rule("diffusion.contact_end")
         tap_half = half + rule("tap.contact")
@@ -794,6 +798,12 @@ class TapRow:
 
         # the cells' n diffusion that reaches past the array edge keeps its implant
         box("n_implant", 0, H - overhang_implant, W, H)
+
+        # Edge dummy: a poly line where the next row's wordline poly would lie, so the edge cells'
+        # gates see the same poly on both sides. It crosses no diffusion and stays unconnected.
+        if self.dummy:
+            line = H - half - rule("diffusion.contact_end") - rule("poly.diffusion_space")
+            box("poly", rule("poly.space") // 2, line - size("cell.access")[1], W - rule("poly.space") // 2, line)
         shapes += transform(out, x0, y0, H, flip)
         return [(net, y0, y0 + H) for net in self.nets]
 
@@ -863,10 +873,10 @@ class Column:
         for net, left, right in self.cell.lanes + latch_lanes(self.cell):
             self.lanes.setdefault(net, []).append((left, right))
         self.rows = [(row, False) for row in self.periphery()]
-        self.rows.append((TapRow(self.cell, ["VSS", "VDD", "RBL", "WBL", "WBLB"]), False))
+        self.rows.append((TapRow(self.cell, ["VSS", "VDD", "RBL", "WBL", "WBLB"], dummies), False))
         self.first_cell = len(self.rows)
         self.rows += [(self.cell_row(row), row % 2 == 1) for row in range(ROWS)]
-        self.rows.append((TapRow(self.cell, ["VSS", "VDD"]), True))
+        self.rows.append((TapRow(self.cell, ["VSS", "VDD"], dummies), True))
         for row, _ in self.rows:
             if row.natural > self.pitch:
                 raise ValueError(f"a row of {row.natural} nm does not fold into the {self.pitch} nm pitch")
@@ -938,7 +948,7 @@ class ReplicaColumn(Column):
 
     def __init__(self, dummies=True, mim=REPLICA_MIM_NM):
         self.mim = mim
-        self.stack = BitCell("replica.read")
+        self.stack = BitCell("replica.read", frame=BitCell())
         super().__init__(dummies)
         for lane in REPLICA_UNUSED_LANES:
             self.lanes.pop(lane, None)
