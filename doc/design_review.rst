@@ -195,5 +195,5 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR37
      - The latch row is 15.12 um wide and sets the pitch of every row, so each 8T cell takes 76 um2 (15.12 x 5.05 um), the column about 111 um2 a bit with its periphery, and the data RBL carries 31 fF of wire against the 12 fF planned.
      - area, RBL load, read speed and read current
-     - Not mended in this step. The cell at its own pitch with the periphery folded into more rows changes every extracted load, so the replica's MIM, the delay line and every row have to be taken again on the new extraction.
-     - pending cell_pitch
+     - The cell is a hand-drawn leaf at its own 5.77 um pitch (5.77 x 1.47 um, 8.5 um2), and the periphery is folded into ten rows at that pitch, so the column is 5.77 x 75.18 um and 27.1 um2 a bit. The data RBL carries 12.8 fF of wire and 19.9 fF in all, and a 2.6 um MIM puts the replica at 1.78 times that at tt. Two rows are not met on the new extraction: the smaller RBL takes a 342 mV kick from the input pair, which leaves the drawn column alone's read-of-1 margin at -11.7 mV at tt and -28.7 mV at ff (about 8 to 10 fF more on the RBL restores 39 mV there), and the replica passes at code 0 at tt, so replica_first_pass misses.
+     - bench area (project rows cell_area, 15 um2, and column_area_per_bit, 30 um2), `make check-wire`, rbl_ratio, column_read1_margin, code_sweep; pending cell_pitch

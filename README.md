@@ -28,7 +28,7 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit daafc67 (2026-12-26, 12:36 to 13:36 UTC, with a copy of the shared lock beside the clone, exit 0). Its `signoff run signoff/canter.toml` met all 36 spec items and caught its three planted faults, and all three configurations ended SIGNOFF PASS. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, before the latch, replica and wordline driver changes since.
+The figures below come from the `.ci/run` on a clean clone of commit daafc67, on the column drawn at the latch row's 15.12 um pitch before the cell took its own (design review, DR37) (2026-12-26, 12:36 to 13:36 UTC, with a copy of the shared lock beside the clone, exit 0). Its `signoff run signoff/canter.toml` met all 36 spec items and caught its three planted faults, and all three configurations ended SIGNOFF PASS. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, before the latch, replica and wordline driver changes since.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|

@@ -198,4 +198,4 @@ The following stand open in the project's list of open items.
 
 - The model gives 2.16 ppm of dies with a bit that reads wrong at fs (band 0.16 to 25 ppm) in `make model-sweep` on 3b7f6dc, against the project's own 0.25 ppm, which CI holds at tt and ss (1.4 x 10^-7 and 0.127 ppm in the CI run above).
 - The column mismatch run (30 samples at tt, ss and fs) is too long for CI and is run by `make column-mc`. It was last run on commit 0b2f41d (no error) and has not been repeated on the mirrored latch and the drawn replica.
-- Each cell still takes the latch row's 15.12 um pitch (76 um2 a cell, about 111 um2 a bit with the column's periphery).
+- Each cell now takes its own 5.77 um pitch (8.5 um2 a cell, 27.1 um2 a bit with the column's periphery), and the data RBL falls to 19.9 fF. On that column the latch's kick takes the read-of-1 margin of the drawn column alone under its 39 mV row (-11.7 mV at tt, -28.7 mV at ff), and the replica passes at code 0 at tt. The electrical figures of this sheet come from the earlier 15.12 um column.

@@ -140,7 +140,7 @@ Each change alone kept code_sweep's first pass at 2 at tt: the 4/0.15 input pair
 The clean-clone CI of daafc67 took 310 minutes of summed CPU and 60 minutes of wall time, against 200 minutes for the project and the 150 that this step aimed at. The earlier circuits' checker took 22 minutes of CPU at tt on this session's machine with other runs beside it, where the CI of 42e88fc had taken 11 to 14 minutes a checker on an earlier machine, so the machine accounts for most of it. The forcing sources that set the cells (above) took about a minute off each whole-macro run, and the new benches (latch_offset and latch_threshold on the drawn column, the model bench at ss, the replica's configuration) added about 25 minutes. The budget stays open as cpu_budget in signoff/pending.
 
 ## Read of 1 lost its margin on the compact column
-With each cell at its own pitch the data RBL fell from 37.5 to 19.9 fF (rbl_load at tt, both RBLs extracted). The latch's 4/0.15 input pair still kicks the floating RBL with the same charge when the tail falls, so the kick grew from about 180 to 342 mV (latch bench at tt), and in column_alone, where SAE comes 1 ns after the wordline, the RBL sank under VREF before Q flipped. Every read was still right, but the read-of-1 margin came out at -11.8 mV at tt and -28.8 mV at ff against the row's 39 mV. An extra capacitor on the extracted RBL in copies of the column_alone deck gave 47.5 mV at tt and 39.7 mV at ff with 6 fF, and 75.0 and 71.5 mV with 10 fF, so the RBL needs about 28 to 30 fF in all while the input pair keeps its size. Not mended yet: the column's circuit would change, and the replica's MIM with it.
+With each cell at its own pitch the data RBL fell from 37.5 to 19.9 fF (rbl_load at tt, both RBLs extracted). The latch's 4/0.15 input pair still kicks the floating RBL with the same charge when the tail falls, so the kick grew from about 180 to 342 mV (latch bench at tt), and in column_alone, where SAE comes 1 ns after the wordline, the RBL sank under VREF before Q flipped. Every read was still right, but the read-of-1 margin came out at -11.7 mV at tt and -28.7 mV at ff against the row's 39 mV. An extra capacitor on the extracted RBL in copies of the column_alone deck gave 47.5 mV at tt and 39.7 mV at ff with 6 fF, and 75.0 and 71.5 mV with 10 fF, so the RBL needs about 28 to 30 fF in all while the input pair keeps its size. Not mended yet: the column's circuit would change, and the replica's MIM with it.
 
 ## Poly contacts of the hand-drawn cell
 KLayout's li.5 wants the local interconnect 0.08 um past two opposite sides of every contact. The wordline pads' local interconnect could not reach below its contact, because the mirrored row's pad lies 0.31 um away, so it widens sideways over the contact only. The complement gate's pad has the mirrored row's pad 0.15 um above it, so it widens sideways too, and the true gate's pad, with room above, reaches up instead.
