@@ -152,4 +152,4 @@ The n implant that covers the cells' diffusion reaching half a contact past the 
 The left VSS pad's metal 1 reached to 0.055 um from the column's edge, so in the three-column layout it lay 0.125 um from the next column's right VSS pad. Its contact moved inward, so that both pads keep half a metal 1 space from the edge.
 
 ## Calibration found code 0 at tt on the compact column
-With the RBLs at about half their earlier load both the data and the replica columns read faster, and the column bench's trim search passed the replica at code 0 at tt and picked code 1, where the delay line was sized for codes 0 and 1 to fail there. Not mended yet: the delay line or the SAE driver must be taken again on the new extraction.
+With the RBLs at about half their earlier load both the data and the replica columns read faster, and the column bench's trim search passed the replica at code 0 at tt and picked code 1, where the delay line was sized for codes 0 and 1 to fail there. At code 0 SAE rises while the replica RBL is still 166 mV above VREF, and the replica's latch reads the 0 right because it decides about 0.7 ns later, by when the stack has pulled the RBL down. A copy of the code_sweep deck with 8 fF more on the data RBL and 14 fF more on the replica's still passed at code 0, so the load alone does not mend it. Not mended yet: the delay line or the SAE driver must be taken again on the new extraction.
