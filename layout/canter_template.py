@@ -140,10 +140,9 @@ def latch_output_p():
 class Leaf:
     """One leaf: its islands, the tracks and diffusion height inherited from its row, and its width from the column."""
 
-    def __init__(self, islands, tracks, height, width=0, full=False, nets=None, pads=(), twins=()):
+    def __init__(self, islands, tracks, height, width=0, full=False, nets=None, twins=()):
         nets = nets or {}
         self.twins = {net for pair in twins for net in pair}
-        self.pads = {nets.get(net, net) for net in pads}
         self.islands = []
         for kind, keys, *names in islands:
             # one size key a gate; the gates of one island must share its width
@@ -156,7 +155,7 @@ class Leaf:
         self.build()
 
     def contacted(self, net):
-        return net in self.tracks or net in self.pads
+        return net in self.tracks
 
     def build(self):
         x, y = self.horizontal(), self.vertical()
@@ -380,10 +379,10 @@ class Leaf:
 class Row:
     """Leaves side by side across the column pitch; draws the metal 1 tracks and their vias."""
 
-    def __init__(self, parts, tracks, nets, through, labels=None, dummy=False, twins=(), joined_well=False):
+    def __init__(self, parts, tracks, nets, through, labels=None, twins=(), joined_well=False):
         self.parts, self.tracks, self.nets, self.through = parts, tracks, nets, through
         self.joined_well = joined_well
-        self.labels, self.dummy, self.twins = labels or {}, dummy, twins
+        self.labels, self.twins = labels or {}, twins
         self.height = max(size(keys if isinstance(keys, str) else keys[0])[0]
                           for islands, _ in parts for kind, keys, *_ in islands if keys)
         self.leaves = self.place([0] * len(parts))
@@ -393,7 +392,7 @@ class Row:
         for (islands, options), width in zip(self.parts, widths):
             width = max(width, options.get("width", 0))
             leaves.append(Leaf(islands, self.tracks, self.height, width, options.get("full", False),
-                               options.get("nets"), options.get("pads", ()), self.twins))
+                               options.get("nets"), self.twins))
         return leaves
 
     @property
@@ -439,7 +438,7 @@ class Row:
 
         extents = {}
         for name in self.tracks:
-            if name in self.through or self.dummy:
+            if name in self.through:
                 extents[name] = (0, self.pitch)
                 continue
             ends = [edge for span in stubs.get(name, []) for edge in span]
