@@ -153,3 +153,20 @@ The left VSS pad's metal 1 reached to 0.055 um from the column's edge, so in the
 
 ## Calibration found code 0 at tt on the compact column
 With the RBLs at about half their earlier load both the data and the replica columns read faster, and the column bench's trim search passed the replica at code 0 at tt and picked code 1, where the delay line was sized for codes 0 and 1 to fail there. At code 0 SAE rises while the replica RBL is still 166 mV above VREF, and the replica's latch reads the 0 right because it decides about 0.7 ns later, by when the stack has pulled the RBL down. A copy of the code_sweep deck with 8 fF more on the data RBL and 14 fF more on the replica's still passed at code 0, so the load alone does not mend it. Not mended yet: the delay line or the SAE driver must be taken again on the new extraction.
+
+## Kick cancellation for the compact column's read of 1
+The read of 1 on the compact column (above) was taken again in copies of the column_alone deck on the extraction of 6957b3c, with devices added to the extracted column. Neutralisation capacitors cross-coupled from each input device's drain to the other input's gate made the kick larger, because both drains fall with the tail, so the kick is common to the pair and each capacitor adds to it. A MIM on the RBL must be 2.0 um square to leave room at ff. A dummy nfet of the input pair's size on each input, with its gate on the input and its source and drain on SAE, cancels the kick instead. Its channel empties back into the input as SAE rises while the input device fills its own channel from the input as the tail falls, and the two are the same device, so they track at every corner. Tied straight to SAE the dummy returns its charge before the tail has fallen and lifts the RBL 282 mV above its precharge at tt (to 2.29 V at ff) for a moment. Feeding the dummies' source and drain from SAE through a res_high_po (0.35 um by 7 um) slows the release to the tail's pace.
+
+| option | added | read-of-1 margin, tt and ff | kick at tt | RBL lift at SAE, tt | read of 0 right with SAE ahead of RWL by, tt and ff | RBL 39 mV under VREF after RWL, tt | read-of-1 decision, tt |
+|---|---|---|---|---|---|---|---|
+| none (6957b3c) | | -11.7 and -28.8 mV | 326 mV | 21 mV | 80 and 80 ps | 90 ps | 599 ps |
+| neutralisation | 1 fF from dib to RBL and from dia to VREF | -72.1 and -92.3 mV | 385 mV | not run | not run | 93 ps | 603 ps |
+| neutralisation | 2 fF each | -127.4 and -150.4 mV | 440 mV | not run | not run | 95 ps | 609 ps |
+| MIM | 1.8 um square on RBL | 59.4 and 41.0 mV | 244 mV | not run | not run | 112 ps | 594 ps |
+| MIM | 2.0 um square on RBL | 70.4 and 52.8 mV | 232 mV | 14 mV | 20 and 40 ps | 117 ps | 593 ps |
+| dummies | 4/0.15 on RBL and on VREF, source and drain on SAE | 293.2 and 327.9 mV | 9 mV | 282 mV | 0 and 0 ps | 107 ps | 579 ps |
+| dummies and resistor | as above, fed from SAE through the res_high_po | 293.1 and 328.1 mV | 9 mV | 63 mV | 0 and 20 ps | 104 ps | 585 ps |
+
+With the resistor the margin is 294.6, 294.5 and 300.8 mV at ss, sf and fs, against 93.4, 67.8 and 79.6 mV with the 2.0 um MIM. Every read was right in every run, and the decision of the read of 0 stayed within 2 ps of the unchanged column's at every corner. The read of 0 here is never close, since SAE comes 1 ns after the wordline, so its cost shows only in how far ahead of the wordline SAE may come and still read 0.
+
+The proposed change is the dummy pair with its resistor, drawn as twins in the latch's input row. It costs about 17 fF on SAE in every latch (the column_alone SAE charge goes from 43.5 to 73.6 fC at tt), about 280 fF across the 17 latches, so the SAE driver and the calibration must be taken again. A read of 0 no longer gains the kick, which matters mostly to the replica, whose latch gets the same pair. Its calibrated code should move later, in the direction that the code 0 found at tt on the compact column (above) asks for, but that has not been run. The dummies hang on the inputs only, so latch_offset, which holds the RBL stiff, cannot see them. Their own threshold mismatch changes the charge that returns to a floating RBL by about 0.5 % per sigma, taking the input device's own threshold sigma for it. At about 3 mV of RBL per percent of dummy charge (3/0.15 dummies left a kick of 83 mV at tt) that adds roughly 1.5 mV of sigma there, an estimate rather than a run.
