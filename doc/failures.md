@@ -145,3 +145,35 @@ What was taken: the retention deck steps up to 2 ns and bypasses as the checker 
 
 ## Read-of-0 margin taken after SAE
 The column bench took the read-of-0 margin as the minimum of VREF - RBL over the window from SAE's midpoint to the latch's decision, and ngspice's min starts at the first time point inside the window. With the bench's 50 ps steps that point lay up to 50 ps after SAE, while the RBL of a read of 0 falls by about 2.5 mV a ps there, so the printed margin ran up to about 120 mV high (99 mV at tt in the CI of daafc67), and a run with other steps printed 19 mV for the same read. The bench now takes the level at SAE by interpolation as well, and in the clean-clone CI that followed it printed -26 mV at tt and -50 mV at sf: at SAE's midpoint the RBL of a read of 0 is still a few tens of mV above VREF there, and the latch, whose tail conducts before SAE's midpoint and whose outputs split 0.3 to 0.6 ns later (column_mc), reads it right with the RBL by then far below VREF. The README, doc/column_mc.md, doc/crossings.md and doc/drift.md now carry the new measure.
+
+## Read of 1 lost its margin on the compact column
+With each cell at its own pitch the data RBL fell from 37.5 to 19.9 fF (rbl_load at tt, both RBLs extracted). The latch's 4/0.15 input pair still kicks the floating RBL with the same charge when the tail falls, so the kick grew from about 180 to 342 mV (latch bench at tt), and in column_alone, where SAE comes 1 ns after the wordline, the RBL sank under VREF before Q flipped. Every read was still right, but the read-of-1 margin came out at -11.7 mV at tt and -28.7 mV at ff against the row's 39 mV. An extra capacitor on the extracted RBL in copies of the column_alone deck gave 47.5 mV at tt and 39.7 mV at ff with 6 fF, and 75.0 and 71.5 mV with 10 fF, so the RBL needs about 28 to 30 fF in all while the input pair keeps its size. Not mended yet: the column's circuit would change, and the replica's MIM with it.
+
+## Poly contacts of the hand-drawn cell
+KLayout's li.5 wants the local interconnect 0.08 um past two opposite sides of every contact. The wordline pads' local interconnect could not reach below its contact, because the mirrored row's pad lies 0.31 um away, so it widens sideways over the contact only. The complement gate's pad has the mirrored row's pad 0.15 um above it, so it widens sideways too, and the true gate's pad, with room above, reaches up instead.
+
+## Implant neck at the tap rows
+The n implant that covers the cells' diffusion reaching half a contact past the array's edge was a 0.27 um strip. Where it joined the well tap's n implant it formed a neck under the 0.38 um width rule, and the substrate tap's p implant came 0.29 um from the cells' p implant at the well's corner. The strip is now an implant width tall and the taps sit lower to suit.
+
+## Supply pad at the column's edge
+The left VSS pad's metal 1 reached to 0.055 um from the column's edge, so in the three-column layout it lay 0.125 um from the next column's right VSS pad. Its contact moved inward, so that both pads keep half a metal 1 space from the edge.
+
+## Calibration found code 0 at tt on the compact column
+With the RBLs at about half their earlier load both the data and the replica columns read faster, and the column bench's trim search passed the replica at code 0 at tt and picked code 1, where the delay line was sized for codes 0 and 1 to fail there. At code 0 SAE rises while the replica RBL is still 166 mV above VREF, and the replica's latch reads the 0 right because it decides about 0.7 ns later, by when the stack has pulled the RBL down. A copy of the code_sweep deck with 8 fF more on the data RBL and 14 fF more on the replica's still passed at code 0, so the load alone does not mend it. Not mended yet: the delay line or the SAE driver must be taken again on the new extraction.
+
+## Kick cancellation for the compact column's read of 1
+The read of 1 on the compact column (above) was taken again in copies of the column_alone deck on the extraction of 6957b3c, with devices added to the extracted column. Neutralisation capacitors cross-coupled from each input device's drain to the other input's gate made the kick larger, because both drains fall with the tail, so the kick is common to the pair and each capacitor adds to it. A MIM on the RBL must be 2.0 um square to leave room at ff. A dummy nfet of the input pair's size on each input, with its gate on the input and its source and drain on SAE, cancels the kick instead. Its channel empties back into the input as SAE rises while the input device fills its own channel from the input as the tail falls, and the two are the same device, so they track at every corner. Tied straight to SAE the dummy returns its charge before the tail has fallen and lifts the RBL 282 mV above its precharge at tt (to 2.29 V at ff) for a moment. Feeding the dummies' source and drain from SAE through a res_high_po (0.35 um by 7 um) slows the release to the tail's pace.
+
+| option | added | read-of-1 margin, tt and ff | kick at tt | RBL lift at SAE, tt | read of 0 right with SAE ahead of RWL by, tt and ff | RBL 39 mV under VREF after RWL, tt | read-of-1 decision, tt |
+|---|---|---|---|---|---|---|---|
+| none (6957b3c) | | -11.7 and -28.8 mV | 326 mV | 21 mV | 80 and 80 ps | 90 ps | 599 ps |
+| neutralisation | 1 fF from dib to RBL and from dia to VREF | -72.1 and -92.3 mV | 385 mV | not run | not run | 93 ps | 603 ps |
+| neutralisation | 2 fF each | -127.4 and -150.4 mV | 440 mV | not run | not run | 95 ps | 609 ps |
+| MIM | 1.8 um square on RBL | 59.4 and 41.0 mV | 244 mV | not run | not run | 112 ps | 594 ps |
+| MIM | 2.0 um square on RBL | 70.4 and 52.8 mV | 232 mV | 14 mV | 20 and 40 ps | 117 ps | 593 ps |
+| dummies | 4/0.15 on RBL and on VREF, source and drain on SAE | 293.2 and 327.9 mV | 9 mV | 282 mV | 0 and 0 ps | 107 ps | 579 ps |
+| dummies and resistor | as above, fed from SAE through the res_high_po | 293.1 and 328.1 mV | 9 mV | 63 mV | 0 and 20 ps | 104 ps | 585 ps |
+
+With the resistor the margin is 294.6, 294.5 and 300.8 mV at ss, sf and fs, against 93.4, 67.8 and 79.6 mV with the 2.0 um MIM. Every read was right in every run, and the decision of the read of 0 stayed within 2 ps of the unchanged column's at every corner. The read of 0 here is never close, since SAE comes 1 ns after the wordline, so its cost shows only in how far ahead of the wordline SAE may come and still read 0.
+
+The proposed change is the dummy pair with its resistor, drawn as twins in the latch's input row. It costs about 17 fF on SAE in every latch (the column_alone SAE charge goes from 43.5 to 73.6 fC at tt), about 280 fF across the 17 latches, so the SAE driver and the calibration must be taken again. A read of 0 no longer gains the kick, which matters mostly to the replica, whose latch gets the same pair. Its calibrated code should move later, in the direction that the code 0 found at tt on the compact column (above) asks for, but that has not been run. The dummies hang on the inputs only, so latch_offset, which holds the RBL stiff, cannot see them. Their own threshold mismatch changes the charge that returns to a floating RBL by about 0.5 % per sigma, taking the input device's own threshold sigma for it. At about 3 mV of RBL per percent of dummy charge (3/0.15 dummies left a kick of 83 mV at tt) that adds roughly 1.5 mV of sigma there, an estimate rather than a run.
