@@ -195,8 +195,8 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR37
      - The latch row is 15.12 um wide and sets the pitch of every row, so each 8T cell takes 76 um2 (15.12 x 5.05 um), the column about 111 um2 a bit with its periphery, and the data RBL carries 31 fF of wire against the 12 fF planned.
      - area, RBL load, read speed and read current
-     - Drawn on the branch dr37, not yet on main: a hand-drawn cell at its own 5.77 um pitch (8.48 um2), the periphery in ten rows at that pitch, 27.1 um2 a bit, DRC and LVS clean, the data RBL 19.9 fF in all. It waits for DR40.
-     - pending cell_pitch; on the branch, the area bench (rows cell_area and column_area_per_bit) and signoff/canter_column.toml
+     - The cell is a hand-drawn leaf at its own 5.77 um pitch (5.77 x 1.47 um, 8.48 um2), and the periphery is folded into ten rows at that pitch, so the column is 5.77 x 75.18 um, 27.1 um2 a bit. The data RBL carries 14.1 fF of wire and, with its MIM (DR40), 33.1 fF in all; the replica's MIM (2.9 x 6.0 um) puts its RBL at 1.78 times that at tt and 1.73 at ff (rbl_load). Every row of the three configurations runs on this extraction.
+     - bench area (project rows cell_area, 15 um2, and column_area_per_bit, 30 um2), `make check-wire`, rbl_ratio; the clean-clone CI (README)
    * - DR38
      - The column bench took the read-of-0 margin as a min over the window from SAE to the decision, which starts at the first time point inside it, up to 50 ps after SAE while the RBL falls about 2.5 mV a ps. The margin printed up to about 120 mV high (99 mV at tt), and a run with other time steps gave 19 mV for the same read.
      - a margin figure that depends on the time step
@@ -210,5 +210,5 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
    * - DR40
      - On the cell at its own pitch (DR37) the data RBL falls from 37.5 to 19.9 fF, so the 4/0.15 input pair's kick on the floating RBL grows from about 180 to 342 mV at tt and a read of 1 sinks under VREF before the latch decides: read1_margin -28.7 to 18.0 mV against 39 at the five corners. The lighter RBL also lets the replica pass at code 0 at tt.
      - read of 1 on the dense column
-     - Not mended. Extra load on the data RBL (8 fF gave 57 to 76 mV at the five corners in the column_alone deck) gives back part of the saving; dummy input devices driven from SAE cancel the kick in the latch (a study on the branch; cross-coupled neutralisation capacitors made it worse). The delay line is retuned afterwards.
-     - pending cell_pitch; on the branch, signoff/canter_column.toml (row column_read1_margin) and code_sweep (row replica_first_pass)
+     - A 2.3 um MIM on the data RBL, over the write driver's rows and centred on the SAE lane so that the twin lanes D and db lie under it alike, brings the RBL to 33.1 fF, and column_alone's read-of-1 margin to 80 to 109 mV at the five corners. Dummy input devices driven from SAE through a res_high_po cancel the kick too (a study in doc/failures.md) but add about 280 fF to SAE and a device pair and resistor to every latch; cross-coupled neutralisation capacitors made it worse. More load on the replica did not move code 0, because SAE at code 0 came 35 ps after the replica's wordline and the latch reads a 0 whose RBL has barely begun to fall: the delay line's stage nfets (2.52 um), legs (5.04 um) and SAE driver (13.44/6.72) fire code 0 about 140 ps earlier, and stage 3's starved device (1.2 lstep) keeps the steps at 83 to 105 ps. code_sweep's first pass is 2 at tt, ss and ff and 3 at fs (signoff sim). The read-of-1 rows now hold 48 mV, 4 sigma of the 11.7 mV offset that latch_offset gives on this column's latch.
+     - signoff/canter_column.toml (row column_read1_margin), column bench (row read1_margin), code_sweep (rows replica_first_pass, sweep_data_errors), delay bench (row delay_step_min)

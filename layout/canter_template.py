@@ -107,9 +107,11 @@ def dummy(kind, key):
 
 
 def latch_input():
-    # input pair in one orientation, dummies at both ends
+    # input pair in one orientation, dummies at both ends. dia's right neighbour is the second
+    # device's tail diffusion, so the right dummy holds tail on both sides (gate off), and dib
+    # sees tail beside it as dia does.
     return [dummy("n", "latch.input"), ["n", "latch.input", "tail", "RBL", "dia"],
-            ["n", "latch.input", "tail", "VREF", "dib"], dummy("n", "latch.input")]
+            ["n", "latch.input", "tail", "VREF", "dib"], ["n", "latch.input", "tail", "VSS", "tail"]]
 
 
 def latch_tail():
@@ -845,6 +847,10 @@ def periphery_rows():
 # RBL lane space, beyond the rule on both sides: its load sets the read time
 RBL_SPACE = 340
 
+# The data RBL's MIM (width, length): the read of 1 takes the input pair's kick on the floating RBL,
+# and the RBL's wire alone (12.8 fF) leaves too little charge to take it (design review, DR40)
+DATA_MIM_NM = (2300, 2300)
+
 
 def latch_lanes(cell):
     """The latch's lanes mirrored about SAE in the space between the VDD lane and the right VSS lane. The
@@ -914,13 +920,30 @@ class Column:
                 if net in ("VDD", "VSS"):
                     texts.append(("metal2_label", net, x0 + (left + right) // 2, (bottom + top) // 2))
         texts = [(layer, rename.get(text, text), x, y) for layer, text, x, y in texts]
-        return shapes, texts
+        return shapes + self.load(x0), texts
+
+    def rows_of(self, test):
+        """The span from the first to the last row for which test holds."""
+        y0, spans = 0, []
+        for row, _ in self.rows:
+            if test(row):
+                spans.append((y0, y0 + row.vertical))
+            y0 += row.vertical
+        return spans[0][0], spans[-1][1] - spans[0][0]
+
+    def load(self, x0):
+        """The data RBL's MIM over the write driver's rows, centred on the SAE lane, so that the twin
+        lanes D and db lie under its plates alike."""
+        y0, height = self.rows_of(lambda row: "WBL" in getattr(row, "tracks", ()))
+        width, length = DATA_MIM_NM
+        sae = sum(self.lanes["SAE"][0]) // 2
+        return rbl_mim(self.lanes, x0, y0, height, width, length, sae + width // 2)
 
 
 # Replica column: the data column's rows with the storage halves left out. Each read stack keeps
 # its place and its RBL contact, and its driver gate goes to VDD in even rows (a read of 0) and to
 # VSS in odd rows.
-REPLICA_MIM_NM = 2600
+REPLICA_MIM_NM = (2900, 6000)
 REPLICA_UNUSED_LANES = ("WBL", "WBLB", "D", "db")
 
 
@@ -960,66 +983,72 @@ class ReplicaColumn(Column):
         return CellRow(self.stack, row, "replica_vss" if row % 2 else "replica_vdd")
 
     def draw(self, x0=0, rename=None):
-        shapes, texts = super().draw(x0, {"Q": "REP_Q", **(rename or {})})
-        y0, blank = 0, []
-        for row, _ in self.rows:
-            if isinstance(row, Blank):
-                blank.append((y0, y0 + row.vertical))
-            y0 += row.vertical
-        shapes += self.load(x0, blank[0][0], blank[-1][1] - blank[0][0])
-        return shapes, texts
+        return super().draw(x0, {"Q": "REP_Q", **(rename or {})})
 
-    def load(self, x0, y0, height):
-        """The MIM on RBL over the blank rows: bottom plate to the right VSS lane, top plate to the RBL lane."""
-        shapes = []
+    def load(self, x0):
+        """The replica RBL's MIM over the blank rows, as far right as the VSS lane allows."""
+        y0, height = self.rows_of(lambda row: isinstance(row, Blank))
+        return rbl_mim(self.lanes, x0, y0, height, *self.mim)
 
-        def box(layer, left, bottom, right, top):
-            shapes.append((layer, x0 + left, bottom, x0 + right, top))
+def rbl_mim(lanes, x0, y0, height, width, length, right=None):
+    """A MIM on RBL in the rows from y0 up by height: bottom plate to the right VSS lane, top plate to the
+    RBL lane through metal 4 and a metal 3 pad. Its top plate is width wide and length tall, centred on
+    the rows, with its right edge at right, or as far right as the VSS lane's via2 allows."""
+    shapes = []
 
-        def via(layer, x, y, size):
-            box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    def box(layer, left, bottom, right, top):
+        shapes.append((layer, x0 + left, bottom, x0 + right, top))
 
-        side, middle = self.mim, y0 + height // 2
-        vss = sum(self.lanes["VSS"][1]) // 2
-        rbl = sum(self.lanes["RBL"][0]) // 2
-        cut2, cut3 = rule("via2.size"), rule("via3.size")
+    def via(layer, x, y, size):
+        box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
-        # top plate, its right edge kept off the VSS lane's via2
-        right = vss - cut2 // 2 - rule("capm.via2")
-        left, bottom = right - side, middle - side // 2
-        island = rbl + cut3 // 2 + rule("metal3.via3")
-        if left - island < rule("capm.other_metal3") or side < rule("capm.width") or side + 2 * rule("capm.metal3") > height:
-            raise ValueError(f"a MIM of {side} nm does not fit beside the RBL pad or in the blank rows")
-        box("capm", left, bottom, right, bottom + side)
-        enclosure = rule("capm.metal3")
-        plate_right = vss + cut2 // 2 + rule("metal3.via2")
-        box("metal3", left - enclosure, bottom - enclosure, max(right + enclosure, plate_right), bottom + side + enclosure)
-        via("via2", vss, middle, cut2)
-        box("metal2", vss - cut2 // 2 - rule("via2.enclosure"), middle - cut2 // 2 - rule("via2.enclosure_end"),
-            vss + cut2 // 2 + rule("via2.enclosure"), middle + cut2 // 2 + rule("via2.enclosure_end"))
+    middle = y0 + height // 2
+    # the bottom plate's via2 sits at the VSS lane's inner side, so that its metal 2 pad stays inside
+    # the column's edge and clear of the next column's VSS lane
+    vss = lanes["VSS"][1][1] - rule("via2.size") // 2 - rule("via2.enclosure")
+    rbl = sum(lanes["RBL"][0]) // 2
+    cut2, cut3 = rule("via2.size"), rule("via3.size")
 
-        # a column of via3 along the top plate's left edge
-        column = left + rule("capm.via3") + cut3 // 2
-        count = (side - 2 * rule("capm.via3") + rule("via3.space")) // (cut3 + rule("via3.space"))
-        first = middle - (count - 1) * (cut3 + rule("via3.space")) // 2
-        for index in range(count):
-            via("via3", column, first + index * (cut3 + rule("via3.space")), cut3)
+    # top plate, its right edge kept off the VSS lane's via2
+    furthest = vss - cut2 // 2 - rule("capm.via2")
+    right = furthest if right is None else right
+    if right > furthest:
+        raise ValueError("the MIM reaches the VSS lane's via2")
+    left, bottom = right - width, middle - length // 2
+    island = rbl + cut3 // 2 + rule("metal3.via3")
+    if left - island < rule("capm.other_metal3") or min(width, length) < rule("capm.width") \
+            or length + 2 * rule("capm.metal3") > height:
+        raise ValueError(f"a MIM of {width} x {length} nm does not fit beside the RBL pad or in its rows")
+    box("capm", left, bottom, right, bottom + length)
+    enclosure = rule("capm.metal3")
+    plate_right = vss + cut2 // 2 + rule("metal3.via2")
+    box("metal3", left - enclosure, bottom - enclosure, max(right + enclosure, plate_right), bottom + length + enclosure)
+    via("via2", vss, middle, cut2)
+    box("metal2", vss - cut2 // 2 - rule("via2.enclosure"), middle - cut2 // 2 - rule("via2.enclosure_end"),
+        vss + cut2 // 2 + rule("via2.enclosure"), middle + cut2 // 2 + rule("via2.enclosure_end"))
 
-        # RBL pad: via3 above via2 on one metal 3 island, kept clear of the bottom plate
-        lift = cut2 // 2 + cut3 // 2 + rule("via3.space")
-        box("metal3", rbl - cut3 // 2 - rule("metal3.via3"), middle - cut2 // 2 - rule("metal3.via3"), island,
-            middle + lift + cut3 // 2 + rule("metal3.via3"))
-        via("via2", rbl, middle, cut2)
-        box("metal2", rbl - cut2 // 2 - rule("via2.enclosure"), middle - cut2 // 2 - rule("via2.enclosure_end"),
-            rbl + cut2 // 2 + rule("via2.enclosure"), middle + cut2 // 2 + rule("via2.enclosure_end"))
-        via("via3", rbl, middle + lift, cut3)
+    # a column of via3 along the top plate's left edge
+    column = left + rule("capm.via3") + cut3 // 2
+    count = (length - 2 * rule("capm.via3") + rule("via3.space")) // (cut3 + rule("via3.space"))
+    first = middle - (count - 1) * (cut3 + rule("via3.space")) // 2
+    for index in range(count):
+        via("via3", column, first + index * (cut3 + rule("via3.space")), cut3)
 
-        # metal 4 over the top plate's vias and across to the pad
-        reach = rule("metal4.via3")
-        box("metal4", left, bottom, right, bottom + side)
-        box("metal4", rbl - cut3 // 2 - reach, middle + lift - cut3 // 2 - reach,
-            column + cut3 // 2 + reach, middle + lift + cut3 // 2 + reach)
-        return shapes
+    # RBL pad: via3 above via2 on one metal 3 island, kept clear of the bottom plate
+    lift = cut2 // 2 + cut3 // 2 + rule("via3.space")
+    box("metal3", rbl - cut3 // 2 - rule("metal3.via3"), middle - cut2 // 2 - rule("metal3.via3"), island,
+        middle + lift + cut3 // 2 + rule("metal3.via3"))
+    via("via2", rbl, middle, cut2)
+    box("metal2", rbl - cut2 // 2 - rule("via2.enclosure"), middle - cut2 // 2 - rule("via2.enclosure_end"),
+        rbl + cut2 // 2 + rule("via2.enclosure"), middle + cut2 // 2 + rule("via2.enclosure_end"))
+    via("via3", rbl, middle + lift, cut3)
+
+    # metal 4 over the top plate's vias and across to the pad
+    reach = rule("metal4.via3")
+    box("metal4", left, bottom, right, bottom + length)
+    box("metal4", rbl - cut3 // 2 - reach, middle + lift - cut3 // 2 - reach,
+        column + cut3 // 2 + reach, middle + lift + cut3 // 2 + reach)
+    return shapes
 
 
 def write(path, name, columns, dummies, kind=Column):

@@ -4,12 +4,16 @@
 * clocked tail
 xtail tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Input pair, RBL on the a side. On the drawn latch under the macro's SAE edge (latch_offset, 30
-* samples at tt) 1.0/0.15 gave 33 mV of offset sigma, 3/0.15 12.8 mV and 3.5/0.15 10.9 mV; 4/0.15
-* gives 9.5 mV, which leaves room for the spread of a 30-sample sigma. Its gate charge kicks the
-* floating RBL by about 180 mV when the tail falls (latch bench, tt), against 63 mV at 1.0/0.15.
+* Input pair, RBL on the a side. On the drawn latch of the column at the latch row's pitch, under
+* the macro's SAE edge (latch_offset, 30 samples at tt), 1.0/0.15 gave 33 mV of offset sigma,
+* 3/0.15 12.8 mV, 3.5/0.15 10.9 mV and 4/0.15 9.5 mV; the column at the cell's pitch, with other
+* draws, gives 11.7 mV at 4/0.15. Its gate charge kicks the floating RBL by about 210 mV when the
+* tail falls on the data RBL's 33 fF (latch bench, tt), which the RBL's MIM is sized for.
 xin_rbl dia RBL tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_ref dib VREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* End dummy of the pair's row beside dib, held off with tail on both sides so that dib has a tail
+* diffusion beside it, as dia has the second device's (layout/canter_template.py)
+xin_dummy tail VSS tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cross-coupled inverters; outa falls first when RBL is above VREF. At 1.5/0.3 they take the
 * offset sigma from 59 to 40 mV at tt (latch_offset, 30 samples); 2/0.5 gave 38 mV but

@@ -106,15 +106,15 @@ RST_N must stay high for one full cycle after the edge that samples the last wri
 
 ## Design
 
-The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. A MIM capacitor on its RBL brings the extracted replica RBL to about 1.78 times the extracted data RBL at tt (rbl_load: 35.3 fF against 19.9 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
+The bit cell is two canter_cell_half instances (an hvt pull-up inverter with its write access device) and a two-device read stack that discharges the RBL when the cell holds 0. The replica column holds row r at r mod 2. Each data RBL carries a MIM capacitor that takes the input pair's kick on a read of 1 (design review, DR40), and a larger MIM on the replica's RBL brings the extracted replica RBL to about 1.78 times the extracted data RBL at tt (rbl_load: 59.0 fF against 33.1 fF), so the replica swings more slowly than any data column. Calibration reads replica rows 0 and 1 at codes 0, 1 and so on, so a code passes only when the replica has swung past VREF by SAE.
 
-The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. Its 4/0.15 input pair holds the drawn latch's offset sigma to 9.5 mV under the macro's SAE edge, and its gate charge kicks the floating RBL by about 180 mV when SAE rises. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
+The sense latch is an NMOS-input StrongARM with all four inner nodes reset while SAE is low, followed by a NAND SR latch. Its 4/0.15 input pair holds the drawn latch's offset sigma to 11.7 mV under the macro's SAE edge (latch_offset, 30 samples at tt), and its gate charge kicks the floating RBL when SAE rises, which the data RBL's MIM keeps well clear of VREF on a read of 1. The devices that the StrongARM drives sit at the foot of the SR latch's stacks, because at the top their load followed the stored bit and gave 25 mV of hysteresis. Every deck runs under Gear with trtol=3: with the default trtol a single time step covered the latch's integration and settled on the wrong state. ngspice lowers trtol to 1 in a deck with XSPICE devices, so the configuration sets xtrtol to the same 3 for the whole-macro decks.
 
-The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench, which runs at trtol=1 because its steps at trtol=3 left up to 14 ps of numerical difference between reads), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its 6.72/3.36 driver carries 17 latches, the drawn columns' SAE wire (13.8 fF each) and the tree, about 340 fF. The input pairs' kick helps every read of 0, so with the drawn replica the earlier 5.04/2.52 driver fired SAE late enough for code 0 to pass at tt, and the faster driver puts the first passing code at 2 there.
+The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench, which runs at trtol=1 because its steps at trtol=3 left up to 14 ps of numerical difference between reads), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its 13.44/6.72 driver carries 17 latches, the drawn columns' SAE wire (13.8 fF each) and the tree, about 340 fF. The input pairs' kick helps every read of 0, and the latch still reads a 0 when SAE comes a few tens of ps after the replica's wordline, so the line is sized for SAE at code 0 to come ahead of the wordline: on the column at the cell's pitch, whose wordline comes earlier, a 6.72/3.36 driver with 1.26 um stage nfets let code 0 pass at tt, and the 13.44/6.72 driver with 2.52 um stage nfets and 5.04 um legs puts the first passing code at 2 there (design review, DR40).
 
-The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses, each leaf places its shapes by horizontal and vertical constraint graphs solved as longest paths, the 16 cells are rows by repetition mirrored in pairs, edge dummies are included by a parameter, and the column's pitch (15.12 um, set by the widest row) passes down to every leaf. Each RBL runs on metal 2 between its own column's VSS and VDD lines, so a three-column extraction gives 0.04 % of RBL to RBL coupling. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction. A column with each cell at its own 5.77 um pitch (8.48 um2 a cell, 27.1 um2 a bit, DRC and LVS clean) is drawn on the branch dr37 but is not part of the macro yet: its data RBL falls to 19.9 fF, and the latch's kick then pulls a read of 1 under VREF (design review, DR40; signoff/pending, cell_pitch).
+The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses. The bit cell is a hand-drawn leaf 5.77 um wide and 1.47 um tall (8.5 um2): five vertical strips of diffusion (the read stack, the true half's access and pull-down, the two pull-ups in a well that runs down the whole array, the complement half), local interconnect for the storage nodes, both wordlines in metal 1 across the row, and the bitline and supply contacts on the row boundaries, shared with the mirrored neighbour. The cell's width is the column's pitch. The periphery is folded into ten rows at that pitch, each placed by horizontal and vertical constraint graphs solved as longest paths and holding one kind of device where it can, so that its implants and well run to both edges and meet the next column's. From the bottom they are the latch's output nfets and pfets, the cross-coupled nfets and pfets, the reset pfets, the input pair, the tail, the write driver's nfets and pfets, and the precharge. Tap rows hold the array's substrate and well taps at both ends. The column is 5.77 x 75.18 um, 27.1 um2 a bit (`make layout` prints the sizes, and bench area reads them back from the GDS). Each RBL runs on metal 2 over its column's read stacks between its own VSS and VDD lanes, 0.34 um from each, and carries 14.1 fF of wire, so a three-column extraction gives 0.09 % of RBL to RBL coupling. A MIM capacitor (cap_mim_m3_1, 2.3 um square) over the write driver's two rows, centred on the SAE lane so that D and db lie under its plates alike, brings the data RBL to 33.1 fF; its bottom plate goes to the right VSS lane and its top plate reaches the RBL lane through metal 4 and a metal 3 pad. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. The tail reaches its own row on two lanes at the outer places, so dia and dib see it alike, and Q and qn (output rows) and D and db (write driver rows) reuse the latch's lane places above and below it. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction.
 
-The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place, and the driver gate of each stack is tied through a poly contact beside it to the VDD lane in even rows and to the stack's own VSS contact in odd rows. It has the data column's precharge, latch and tap rows. The write driver's two rows are left blank and hold the RBL's MIM capacitor (cap_mim_m3_1, 2.6 um square), whose bottom plate goes to the right VSS lane and whose top plate reaches the RBL lane through metal 4 and a metal 3 pad. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
+The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place, and the driver gate of each stack is tied through a poly contact beside it to the VDD lane in even rows and to the stack's own VSS contact in odd rows. It has the data column's precharge, latch and tap rows. The write driver's two rows are left blank and hold the RBL's MIM capacitor (cap_mim_m3_1, 2.9 x 6.0 um), drawn as the data column's is but as far right as the VSS lane allows. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
 
 ![drawn column](doc/canter_column.png)
 

@@ -147,7 +147,7 @@ What was taken: the retention deck steps up to 2 ns and bypasses as the checker 
 The column bench took the read-of-0 margin as the minimum of VREF - RBL over the window from SAE's midpoint to the latch's decision, and ngspice's min starts at the first time point inside the window. With the bench's 50 ps steps that point lay up to 50 ps after SAE, while the RBL of a read of 0 falls by about 2.5 mV a ps there, so the printed margin ran up to about 120 mV high (99 mV at tt in the CI of daafc67), and a run with other steps printed 19 mV for the same read. The bench now takes the level at SAE by interpolation as well, and in the clean-clone CI that followed it printed -26 mV at tt and -50 mV at sf: at SAE's midpoint the RBL of a read of 0 is still a few tens of mV above VREF there, and the latch, whose tail conducts before SAE's midpoint and whose outputs split 0.3 to 0.6 ns later (column_mc), reads it right with the RBL by then far below VREF. The README, doc/column_mc.md, doc/crossings.md and doc/drift.md now carry the new measure.
 
 ## Read of 1 lost its margin on the compact column
-With each cell at its own pitch the data RBL fell from 37.5 to 19.9 fF (rbl_load at tt, both RBLs extracted). The latch's 4/0.15 input pair still kicks the floating RBL with the same charge when the tail falls, so the kick grew from about 180 to 342 mV (latch bench at tt), and in column_alone, where SAE comes 1 ns after the wordline, the RBL sank under VREF before Q flipped. Every read was still right, but the read-of-1 margin came out at -11.7 mV at tt and -28.7 mV at ff against the row's 39 mV. An extra capacitor on the extracted RBL in copies of the column_alone deck gave 47.5 mV at tt and 39.7 mV at ff with 6 fF, and 75.0 and 71.5 mV with 10 fF, so the RBL needs about 28 to 30 fF in all while the input pair keeps its size. Not mended yet: the column's circuit would change, and the replica's MIM with it.
+With each cell at its own pitch the data RBL fell from 37.5 to 19.9 fF (rbl_load at tt, both RBLs extracted). The latch's 4/0.15 input pair still kicks the floating RBL with the same charge when the tail falls, so the kick grew from about 180 to 342 mV (latch bench at tt), and in column_alone, where SAE comes 1 ns after the wordline, the RBL sank under VREF before Q flipped. Every read was still right, but the read-of-1 margin came out at -11.7 mV at tt and -28.7 mV at ff against the row's 39 mV. An extra capacitor on the extracted RBL in copies of the column_alone deck gave 47.5 mV at tt and 39.7 mV at ff with 6 fF, and 75.0 and 71.5 mV with 10 fF, so the RBL needs about 28 to 30 fF in all while the input pair keeps its size. Mended by a MIM on the data RBL (below, "The compact column's read of 1 and code 0").
 
 ## Poly contacts of the hand-drawn cell
 KLayout's li.5 wants the local interconnect 0.08 um past two opposite sides of every contact. The wordline pads' local interconnect could not reach below its contact, because the mirrored row's pad lies 0.31 um away, so it widens sideways over the contact only. The complement gate's pad has the mirrored row's pad 0.15 um above it, so it widens sideways too, and the true gate's pad, with room above, reaches up instead.
@@ -159,7 +159,7 @@ The n implant that covers the cells' diffusion reaching half a contact past the 
 The left VSS pad's metal 1 reached to 0.055 um from the column's edge, so in the three-column layout it lay 0.125 um from the next column's right VSS pad. Its contact moved inward, so that both pads keep half a metal 1 space from the edge.
 
 ## Calibration found code 0 at tt on the compact column
-With the RBLs at about half their earlier load both the data and the replica columns read faster, and the column bench's trim search passed the replica at code 0 at tt and picked code 1, where the delay line was sized for codes 0 and 1 to fail there. At code 0 SAE rises while the replica RBL is still 166 mV above VREF, and the replica's latch reads the 0 right because it decides about 0.7 ns later, by when the stack has pulled the RBL down. A copy of the code_sweep deck with 8 fF more on the data RBL and 14 fF more on the replica's still passed at code 0, so the load alone does not mend it. Not mended yet: the delay line or the SAE driver must be taken again on the new extraction.
+With the RBLs at about half their earlier load both the data and the replica columns read faster, and the column bench's trim search passed the replica at code 0 at tt and picked code 1, where the delay line was sized for codes 0 and 1 to fail there. At code 0 SAE rises while the replica RBL is still 166 mV above VREF, and the replica's latch reads the 0 right because it decides about 0.7 ns later, by when the stack has pulled the RBL down. A copy of the code_sweep deck with 8 fF more on the data RBL and 14 fF more on the replica's still passed at code 0, so the load alone does not mend it. Mended in the delay line (below, "The compact column's read of 1 and code 0").
 
 ## Kick cancellation for the compact column's read of 1
 The read of 1 on the compact column (above) was taken again in copies of the column_alone deck on the extraction of 6957b3c, with devices added to the extracted column. Neutralisation capacitors cross-coupled from each input device's drain to the other input's gate made the kick larger, because both drains fall with the tail, so the kick is common to the pair and each capacitor adds to it. A MIM on the RBL must be 2.0 um square to leave room at ff. A dummy nfet of the input pair's size on each input, with its gate on the input and its source and drain on SAE, cancels the kick instead. Its channel empties back into the input as SAE rises while the input device fills its own channel from the input as the tail falls, and the two are the same device, so they track at every corner. Tied straight to SAE the dummy returns its charge before the tail has fallen and lifts the RBL 282 mV above its precharge at tt (to 2.29 V at ff) for a moment. Feeding the dummies' source and drain from SAE through a res_high_po (0.35 um by 7 um) slows the release to the tail's pace.
@@ -177,3 +177,12 @@ The read of 1 on the compact column (above) was taken again in copies of the col
 With the resistor the margin is 294.6, 294.5 and 300.8 mV at ss, sf and fs, against 93.4, 67.8 and 79.6 mV with the 2.0 um MIM. Every read was right in every run, and the decision of the read of 0 stayed within 2 ps of the unchanged column's at every corner. The read of 0 here is never close, since SAE comes 1 ns after the wordline, so its cost shows only in how far ahead of the wordline SAE may come and still read 0.
 
 The proposed change is the dummy pair with its resistor, drawn as twins in the latch's input row. It costs about 17 fF on SAE in every latch (the column_alone SAE charge goes from 43.5 to 73.6 fC at tt), about 280 fF across the 17 latches, so the SAE driver and the calibration must be taken again. A read of 0 no longer gains the kick, which matters mostly to the replica, whose latch gets the same pair. Its calibrated code should move later, in the direction that the code 0 found at tt on the compact column (above) asks for, but that has not been run. The dummies hang on the inputs only, so latch_offset, which holds the RBL stiff, cannot see them. Their own threshold mismatch changes the charge that returns to a floating RBL by about 0.5 % per sigma, taking the input device's own threshold sigma for it. At about 3 mV of RBL per percent of dummy charge (3/0.15 dummies left a kick of 83 mV at tt) that adds roughly 1.5 mV of sigma there, an estimate rather than a run.
+
+## The compact column's read of 1 and code 0
+Of the two fixes for the kick that the study above found, the column takes the MIM on the data RBL: a cap_mim_m3_1 2.3 um square over the write driver's two rows, centred on the SAE lane so that the twin lanes D and db lie under its plates alike, with its bottom plate on the right VSS lane. It takes no area, adds no device to the latch, no load to SAE and no mismatch term, and the dummy pair would have added about 280 fF to SAE and a res_high_po a latch. The data RBL goes from 19.9 to 33.1 fF (rbl_load at tt), still under the 37.5 fF of the column at the latch row's pitch, and column_alone's read-of-1 margin is 93.4, 109.1, 79.7, 87.8 and 96.8 mV at tt, ss, ff, sf and fs (signoff sim on this tree) against the row's 48. The replica's MIM grew to 2.9 x 6.0 um for a ratio of 1.78 at tt and 1.73 at ff.
+
+With those loads code_sweep still passed the replica at code 0 at tt. A replica MIM of 2.9 x 8.4 um, or 20 or 40 fF more on the replica RBL, left code 0 passing with the replica RBL the same 167 mV above VREF at SAE (copies of the code_sweep deck at tt): at code 0, SAE came 35 ps after the replica's wordline reached half the supply, the RBL had barely begun to fall, and the latch, which decides some hundreds of ps later, read the 0 right whatever the load. The shorter wordline of the compact column comes earlier than the old column's, so it is SAE that must come earlier. A SAE driver of 8.4/4.2 or 10.08/5.04 still passed code 0. Stage nfets of 2.52 um (from 1.26), starving legs of 5.04 um (from 2.52) and a 13.44/6.72 driver fire code 0 about 140 ps earlier and put code_sweep's first pass at 2 at tt, ss and ff and 3 at fs; the same with a 10.08/5.04 driver gave 1. The larger driver loads stage 3 twice as much, so its code-3-to-4 step grew to 390 ps; its starved device now has l = 1.2 lstep (from 2.6), and the steps are 83 to 105 ps (delay bench, tt). The standby current at ff, 1.95 V, 125 C rose from 2.33 to 3.43 uA with the wider driver, and latch_offset's 30 samples give 11.7 mV of sigma on the compact column's latch (9.57 mV on the earlier column's, with other draws), so read1_margin and column_read1_margin now hold 48 mV, 4 sigma of 11.7 mV and the 0.75 mV neighbour droop.
+
+## MIM pad at the column's edge
+The first data MIM put its bottom plate's via2 at the middle of the right VSS lane, as the replica's did, and the via's metal 2 pad reached 40 nm from the column's edge, 110 nm from the next column's VSS lane in the three-column layout (met2.2 in KLayout and Magic). The via now sits at the lane's inner side, for both MIMs.
+
