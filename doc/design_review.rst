@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model, and DR38 to DR40 from the runs that followed it.
+The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model, and DR38 to DR41 from the runs that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - read of 1 on the dense column
      - A 2.3 um MIM on the data RBL, over the write driver's rows and centred on the SAE lane so that the twin lanes D and db lie under it alike, brings the RBL to 33.1 fF, and column_alone's read-of-1 margin to 80 to 109 mV at the five corners. Dummy input devices driven from SAE through a res_high_po cancel the kick too (a study in doc/failures.md) but add about 280 fF to SAE and a device pair and resistor to every latch; cross-coupled neutralisation capacitors made it worse. More load on the replica did not move code 0, because SAE at code 0 came 35 ps after the replica's wordline and the latch reads a 0 whose RBL has barely begun to fall: the delay line's stage nfets (2.52 um), legs (5.04 um) and SAE driver (13.44/6.72) fire code 0 about 140 ps earlier, and stage 3's starved device (1.2 lstep) keeps the steps at 83 to 105 ps. code_sweep's first pass is 2 at tt, ss and ff and 3 at fs (signoff sim). The read-of-1 rows now hold 48 mV, 4 sigma of the 11.7 mV offset that latch_offset gives on this column's latch.
      - signoff/canter_column.toml (row column_read1_margin), column bench (row read1_margin), code_sweep (rows replica_first_pass, sweep_data_errors), delay bench (row delay_step_min)
+   * - DR41
+     - On the column at the cell's pitch the planted fault that draws the replica's read stack twice as wide moves the model's calibrated code at tt only from 3 to 2, inside row model_code's 2 to 4, so the fault check fails (clean-clone CI of 5e10821). The latch reads a 0 whose RBL has barely begun to fall, so where SAE comes against the replica's wordline sets the first passing code more than the replica's read current does. The data still read right at code 2: the model gives 1.8 x 10^-9 ppm of dies with a bit that reads wrong under the fault.
+     - a fault that calibration should show but that model_code no longer catches
+     - Not mended. The fault stays as it is and is listed as a miss. A latch that decides sooner after SAE, or a replica read whose first passing code follows its current, would make the code track the replica again; neither has been tried.
+     - pending canter:faults:replica_stack_wide

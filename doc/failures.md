@@ -186,3 +186,6 @@ With those loads code_sweep still passed the replica at code 0 at tt. A replica 
 ## MIM pad at the column's edge
 The first data MIM put its bottom plate's via2 at the middle of the right VSS lane, as the replica's did, and the via's metal 2 pad reached 40 nm from the column's edge, 110 nm from the next column's VSS lane in the three-column layout (met2.2 in KLayout and Magic). The via now sits at the lane's inner side, for both MIMs.
 
+## The wide-replica fault no longer caught
+In the clean-clone CI of 5e10821 the fault check of tests/faults/replica_stack_wide.patch failed: with the replica's read stack at 0.84 um the model bench at tt calibrated to code 2 against 3 without it, and row model_code holds 2 to 4, so no item of it went from pass to fail. Under the fault the model gives 1.8 x 10^-9 ppm of dies with a bit that reads wrong, so the macro still reads right at that code. With the retuned delay line SAE at code 0 comes about 140 ps earlier than before against a wordline that itself comes earlier, and the latch, which reads a 0 once the RBL has begun to fall, lets SAE's place against the wordline set the code more than the replica's current. The fault is kept unchanged and listed as a miss in signoff/pending (design review, DR41).
+
