@@ -67,7 +67,7 @@ The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The chec
 
 The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner, from the drawn data latch and the drawn replica's own latch, and then reads one column of the three-column extraction from the clock pin to Q at the model's code. It takes the read-current sigma from 400 read stacks (7.4 % at tt, 10.0 % at ss) and each latch's offset sigma from 60 samples, spreads the code that each die calibrates to by the replica's own mismatch, and gives the share of dies with a bit that reads wrong with the 90 % band of its sample counts. In the CI run above it gave 1.4 x 10^-7 ppm at tt and 0.127 ppm at ss against 0.25 ppm. `make model-sweep` on commit 3b7f6dc, the same circuits, gave bands of 7 x 10^-10 to 2 x 10^-5 ppm at tt and 0.006 to 2.4 ppm at ss, 10^-13 ppm at ff and 2 x 10^-10 ppm at sf, and 2.16 ppm at fs (band 0.16 to 25 ppm), which is over the 0.25 ppm of the row at a corner where CI does not judge it (doc/model_die.csv). Its calibrated codes are 3, 3, 3, 2 and 4 (tt, ss, ff, sf, fs) against the checker's 3, 3, 3, 2 and 3. doc/datasheet.md carries the curves.
 
-The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, `make crossings` ran every block bench at seven crossings of the specification's ranges on these circuits with no row missed (doc/crossings.md). `make column-mc` ran its 90 samples on these circuits (tree of 13d54dd) with no error and no CAL_FAIL, and doc/column_mc.md sets its codes and margins beside the model's share of failing dies. The column bench was rerun at the seven crossings with the read-of-0 margin taken at SAE by interpolation (doc/crossings.md). `make drift` (scripts/drift.py with seven sweeps side by side, 2026-12-26, 19:03 to 19:27 UTC, tree of 6ed8a89) read every code calibrated at each supply and temperature extreme at the other three with no error at any corner (doc/drift.md).
+The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, and on the column at the latch row's pitch before the cell took its own (commits before 5e10821), `make crossings` ran every block bench at seven crossings of the specification's ranges with no row missed (doc/crossings.md), `make column-mc` ran its 90 samples (tree of 13d54dd) with no error and no CAL_FAIL, the column bench was rerun at the seven crossings with the read-of-0 margin taken at SAE by interpolation (doc/crossings.md), and `make drift` (tree of 6ed8a89) read every code calibrated at each supply and temperature extreme at the other three with no error (doc/drift.md). None of these has been run again on the column at the cell's pitch, whose RBL loads and delay line differ; what has run on it outside CI is in doc/column_mc.md.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 

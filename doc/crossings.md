@@ -1,5 +1,7 @@
 # Corner crossings
 
+Every run below was made on the column drawn at the latch row's 15.12 um pitch, before the cell took its own (commit 5e10821: the MIM on the data RBL, the larger replica MIM and the retuned delay line). None has been run again on the column at the cell's pitch.
+
 The five locked corners pair slow transistors with cold and the low supply, and fast transistors with hot and the high supply. The specification's ranges allow every other pairing as well, so each block's shortest bench was run once at seven crossings that the corners leave out. The runs are `make crossings JOBS=4` (runs/crossings.toml, which includes signoff/canter.toml and adds the corners below), outside CI, on 2026-12-26 between 12:05 and 12:34 UTC on the circuits of commit f095aca: the mirrored latch with its 4/0.15 input pair, the drawn replica column and the 6.72/3.36 SAE driver. Every row of signoff/canter.toml that names no corner was judged at each crossing, and the latch_threshold rows, which name theirs, were judged at the crossings too.
 
 | crossing | process | supply (V) | temperature (C) | resistors and capacitors |

@@ -1,5 +1,7 @@
 # Drift cross-check
 
+Every run below was made on the column drawn at the latch row's 15.12 um pitch, before the cell took its own (commit 5e10821: the MIM on the data RBL, the larger replica MIM and the retuned delay line). None has been run again on the column at the cell's pitch.
+
 Canter calibrates at every wake-up and then keeps its code for as long as it stays awake, while the supply and the temperature may move anywhere in 1.6 to 1.95 V and -40 to 125 C. For each process corner we take the code that the controller's rule picks at each of the four supply and temperature extremes and read the data column with it at the other three. Every one of those reads must be free of errors.
 
 The runs use the column bench (benches/column.sp) with `sweep = 1`, which reads the replica and the data column at all eight codes in one run. The code calibrated at an extreme is the first code at which the replica reads rows 0 and 1, plus one, as in the controller. A read at another extreme with that code is the same transient as in the sweep there, because every code starts from its own operating point. The data column reads a 1 among rows holding 0 and a 0, and each margin is the smallest distance of RBL from VREF, on the right side, from SAE at half the supply until the latch has decided. In a read of 0 the RBL is still falling fast at SAE, helped by the latch's own kickback, so that margin is taken at SAE and can be negative in a read that is still correct. The errors decide the check.
