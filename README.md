@@ -28,46 +28,48 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 5ae5cbf (2026-12-26, 17:44 to 18:43 UTC, with a copy of the shared lock beside the clone, exit 0). Its `signoff run signoff/canter.toml` met all 36 spec items and caught its three planted faults, and all three configurations ended SIGNOFF PASS. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, before the latch, replica and wordline driver changes since.
+The figures below come from the `.ci/run` on a clean clone of commit d9da18e (2026-12-26, 23:26 to 00:27 UTC, with a copy of the shared lock beside the clone, exit 0), the first on the column at the cell's own pitch (design review, DR37 and DR40). Its `signoff run signoff/canter.toml` met all 38 spec items and caught two of its three planted faults; the third, the replica's read stack drawn twice as wide, is a listed miss in signoff/pending (DR41), so that configuration ended SIGNOFF OPEN, and signoff/canter_column.toml and signoff/canter_replica_column.toml ended SIGNOFF PASS. The read-of-1 rows held 48 mV in that run; they now hold 56 mV (4 sigma of the 11.7 mV latch offset and the 8.8 mV neighbour droop that the same run measured), and every figure of the run is above it. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, on earlier circuits, and has not been run again.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|
 | checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
 | inverse checkerboard errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | extracted |
-| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | extracted |
-| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | extracted |
-| calibration (cycles) | 40 | 18 | 18 | 18 | 16 | 18 | extracted |
-| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 3 | 2 | 3 | extracted |
-| code_sweep first pass | 1 to 6 (own row) | 2 | 2 | 2 | 1 | 2 | extracted |
+| read access, worst bit, checkerboard (ns) | 8 (stretch 5) | 2.07 | 3.32 | 1.61 | 2.77 | 2.70 | extracted |
+| read access, worst bit, inverse (ns) | 8 (stretch 5) | 2.07 | 3.32 | 1.61 | 2.77 | 2.70 | extracted |
+| calibration (cycles) | 40 | 18 | 18 | 16 | 16 | 18 | extracted |
+| calibrated code (checker) | 2 to 4 at tt (own row) | 3 | 3 | 2 | 2 | 3 | extracted |
+| code_sweep first pass | 1 to 6 (own row) | 2 | 2 | 1 | 1 | 2 | extracted |
 | Q held after reads (bits) | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| read current at 50 MHz (mA) | 1 (at tt) | 0.258 | 0.226 | 0.292 | 0.222 | 0.238 | extracted |
+| read current at 50 MHz (mA) | 1 (at tt) | 0.270 | 0.236 | 0.306 | 0.229 | 0.251 | extracted |
 | retention after a sleep (bits) | 0 (own row, tt) | 0 | | | | | extracted |
-| read of 1 margin at SAE, column bench (mV) | 39 (own row, ss ff fs) | 255 | 240 | 257 | 232 | 230 | extracted |
-| read of 0 margin at SAE, column bench (mV) | printed | -26 | 79 | 91 | -50 | 284 | extracted |
+| read of 1 margin at SAE, column bench (mV) | 56 (own row, ss ff fs; 48 in the CI run) | 169 | 168 | 157 | 149 | 160 | extracted |
+| read of 0 margin at SAE, column bench (mV) | printed | -24 | 102 | 186 | 20 | 205 | extracted |
 | column bench code | | 3 | 4 | 3 | 3 | 4 | extracted |
 | column bench errors | 0 (own row) | 0 | 0 | 0 | 0 | 0 | extracted |
-| replica to data RBL capacitance | 1.55 (own row) | 1.75 | 1.86 | 1.64 | 1.76 | 1.73 | both RBLs extracted |
-| latch flip point against VREF, the macro's SAE edge (mV) | -20 to 20 (own row) | 2.0 | 1.2 | 3.5 | | | extracted column |
-| latch flip point against VREF, a 100 ps SAE edge (mV) | -20 to 20 (own row) | 2.0 | 2.0 | 3.5 | | | extracted column |
-| latch offset sigma, 30 samples (mV) | 12 (own row) | 9.57 | | | | | extracted column |
-| first against back-to-back SAE (ps) | 12 (own row) | 0.2 | 0.8 | 0.8 | 4.3 | 2.1 | schematic |
+| replica to data RBL capacitance | 1.55 (own row) | 1.78 | 1.83 | 1.72 | 1.79 | 1.77 | both RBLs extracted |
+| first against back-to-back SAE (ps) | 12 (own row) | 1.5 | 2.0 | 1.2 | 1.2 | 1.0 | schematic |
 | dummy flop reset lead (ps) | above 0 (own row) | 58 | 100 | 47 | 83 | 72 | schematic |
-| smallest delay step (ps) | above 0 (own row) | 80 | 107 | 71 | 94 | 111 | schematic |
+| smallest delay step (ps) | above 0 (own row) | 83 | 79 | 85 | 32 | 102 | schematic |
+| latch flip point, macro's SAE edge (mV) | -20 to 20 (own row, tt ss ff) | -0.4 | 1.2 | -0.4 |  |  | extracted column |
+| latch flip point, 100 ps SAE edge (mV) | -20 to 20 (own row, tt ss ff) | -0.4 | 0.4 | -0.4 |  |  | extracted column |
+| latch offset sigma, 30 samples (mV) | 12 (own row) | 11.70 | | | | | extracted column |
 | hold margin, worst of 30 samples (mV) | 150 | | 568 (1.6 V, 125 C) | 502 (1.6 V, 125 C) | | | schematic |
-| standby current, whole macro (uA) | 20 (stretch 8) | | | 2.33 (1.95 V, 125 C) | | | extracted |
-| standby current, periphery alone (uA) | own row | | | 2.21 (1.95 V, 125 C) | | | schematic |
-| model access against the transistor read (%) | 10 | 0.81 | | | | | model, extracted three columns |
+| standby current, whole macro (uA) | 20 (stretch 8) | | | 3.48 (1.95 V, 125 C) | | | extracted |
+| standby current, periphery alone (uA) | own row | | | 3.32 (1.95 V, 125 C) | | | schematic |
+| model access against the transistor read (%) | 10 | 0.38 | | | | | model, extracted three columns |
 | model's calibrated code | 2 to 4 at tt (own row) | 3 | | | | | model |
-| model bit error probability at that code (log10) | -9 (own row) | -19.5 | | | | | model |
-| dies with a bit that reads wrong (ppm) | 0.25 (own row, tt ss) | 1.4e-7 | 0.127 | | | | model |
+| model bit error probability at that code (log10) | -9 (own row) | -16.8 | | | | | model |
+| dies with a bit that reads wrong (ppm) | 0.25 (own row, tt ss) | 9.0e-8 | 0.022 | | | | model |
+| bit cell area (um2) | 15 (own row) | 8.48 | | | | | layout |
+| column area a bit (um2) | 30 (own row) | 27.1 | | | | | layout |
 | controller bench failures, reset unknowns, routing violations | 0 | 0, 0, 0 | | | | | RTL and routed netlist |
 | controller worst slack, slow and fast Liberty, 5 % derate (ns) | 0 | 0.59 and 0.14 | | | | | routed netlist |
 
-The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at every corner. Read current is a row at tt; the other corners are the checker's printed figure. The read of 0 at the column bench's trim code reads right at every corner, although at tt and sf its RBL is still 26 and 50 mV above VREF at SAE's midpoint (the bench now takes that level by interpolation, design review DR38): the 4/0.15 input pair's tail conducts before SAE's midpoint, its outputs split 0.3 to 0.6 ns after it, and its kick pulls the RBL down by 140 to 220 mV as SAE rises, so the RBL at SAE is no longer the whole read-of-0 margin. The replica column carries the same drawn latch, so calibration tunes on that same behaviour (design review, DR35).
+The reset lead over 30 mismatch samples was 50 ps at worst (tt and ss). The checker's CODE equals code_sweep's first pass plus one at every corner. Read current is a row at tt; the other corners are the checker's printed figure. The read of 0 at the column bench's trim code reads right at every corner, although at tt its RBL is still 24 mV above VREF at SAE's midpoint (the bench now takes that level by interpolation, design review DR38): the 4/0.15 input pair's tail conducts before SAE's midpoint, its outputs split 0.3 to 0.6 ns after it, and its kick pulls the RBL down by about 210 mV at tt as SAE rises (latch bench), so the RBL at SAE is no longer the whole read-of-0 margin. The replica column carries the same drawn latch, so calibration tunes on that same behaviour (design review, DR35).
 
-The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner, from the drawn data latch and the drawn replica's own latch, and then reads one column of the three-column extraction from the clock pin to Q at the model's code. It takes the read-current sigma from 400 read stacks (7.4 % at tt, 10.0 % at ss) and each latch's offset sigma from 60 samples, spreads the code that each die calibrates to by the replica's own mismatch, and gives the share of dies with a bit that reads wrong with the 90 % band of its sample counts. In the CI run above it gave 1.4 x 10^-7 ppm at tt and 0.127 ppm at ss against 0.25 ppm. `make model-sweep` on commit 3b7f6dc, the same circuits, gave bands of 7 x 10^-10 to 2 x 10^-5 ppm at tt and 0.006 to 2.4 ppm at ss, 10^-13 ppm at ff and 2 x 10^-10 ppm at sf, and 2.16 ppm at fs (band 0.16 to 25 ppm), which is over the 0.25 ppm of the row at a corner where CI does not judge it (doc/model_die.csv). Its calibrated codes are 3, 3, 3, 2 and 4 (tt, ss, ff, sf, fs) against the checker's 3, 3, 3, 2 and 3. doc/datasheet.md carries the curves.
+The model bench (model/model_bench.py) measures the model's parameters in block decks at the corner, from the drawn data latch and the drawn replica's own latch, and then reads one column of the three-column extraction from the clock pin to Q at the model's code. It takes the read-current sigma from 400 read stacks (7.4 % at tt, 10.0 % at ss) and each latch's offset sigma from 60 samples, spreads the code that each die calibrates to by the replica's own mismatch, and gives the share of dies with a bit that reads wrong with the 90 % band of its sample counts. In the CI run above it gave 9.0 x 10^-8 ppm at tt and 0.022 ppm at ss against 0.25 ppm. `make model-sweep` on the circuits of that run (2026-12-27, 00:33 to 00:53 UTC, working tree of e37d3b8 with documents edited) gave 9.0 x 10^-8 ppm at tt (band 4 x 10^-10 to 0.0012), 0.022 at ss (0.0007 to 0.60), 8.6 x 10^-9 at sf, and two corners over the row's 0.25 ppm where CI does not judge it: 0.32 ppm at ff (band 0.00014 to 189), where the error rises with the code because a later SAE leaves the read of 1 longer to droop at 125 C, and 0.50 ppm at fs (0.024 to 9.3) (doc/model_die.csv). Its calibrated codes are 3, 3, 3, 2 and 4 (tt, ss, ff, sf, fs) against the checker's 3, 3, 2, 2 and 3 in the CI run. doc/datasheet.md carries the curves.
 
-The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.04 % of RBL to neighbour-RBL coupling and under 1 mV of droop. Outside CI, and on the column at the latch row's pitch before the cell took its own (commits before 5e10821), `make crossings` ran every block bench at seven crossings of the specification's ranges with no row missed (doc/crossings.md), `make column-mc` ran its 90 samples (tree of 13d54dd) with no error and no CAL_FAIL, the column bench was rerun at the seven crossings with the read-of-0 margin taken at SAE by interpolation (doc/crossings.md), and `make drift` (tree of 6ed8a89) read every code calibrated at each supply and temperature extreme at the other three with no error (doc/drift.md). None of these has been run again on the column at the cell's pitch, whose RBL loads and delay line differ; what has run on it outside CI is in doc/column_mc.md.
+The drawn data column alone (signoff/canter_column.toml) and the drawn replica column alone (signoff/canter_replica_column.toml), each driven from bench sources, read with no error at the five corners and pass KLayout and Magic DRC, netgen LVS and extraction. The three-column extraction gives 0.97 % of RBL to neighbour-RBL coupling and 6.2 to 8.8 mV of droop (0.04 % and under 1 mV on the column at the latch row's pitch); the MIMs' plates and pads are the new metal near the neighbours' RBLs, but which shapes carry the coupling has not been traced. Column_alone's read-of-1 margin is 83 to 109 mV at the five corners. Outside CI, and on the column at the latch row's pitch before the cell took its own (commits before 5e10821), `make crossings` ran every block bench at seven crossings of the specification's ranges with no row missed (doc/crossings.md), `make column-mc` ran its 90 samples (tree of 13d54dd) with no error and no CAL_FAIL, the column bench was rerun at the seven crossings with the read-of-0 margin taken at SAE by interpolation (doc/crossings.md), and `make drift` (tree of 6ed8a89) read every code calibrated at each supply and temperature extreme at the other three with no error (doc/drift.md). None of these has been run again on the column at the cell's pitch, whose RBL loads and delay line differ, but for column_mc at fs: 30 samples with no error and no CAL_FAIL, codes 3 and 4, worst read-of-1 margin 156 mV (doc/column_mc.md); tt and ss are still to run there.
 
 The whole list of open rows and parts is signoff/pending, which CI prints.
 
@@ -112,7 +114,7 @@ The sense latch is an NMOS-input StrongARM with all four inner nodes reset while
 
 The timing block starts each access from a dummy kit flop with D high, clocked one buffer after CK while its reset is CK itself, so the reset is always released ahead of the edge that it samples. RE and WE are taken by latches that open only once CLK and the decode copy are both low and close at CK rise, so they are settled before the dummy flop fires. The first read after a write or an idle cycle then fires SAE at the same time as a back-to-back read (within 3 ps in the timing bench, which runs at trtol=1 because its steps at trtol=3 left up to 14 ps of numerical difference between reads), and no runt reaches SAE after a read. The delay line starts from its own gate on the dummy flop's output and has one nfet-starved stage per CODE bit weighted 1, 2 and 4. Its 13.44/6.72 driver carries 17 latches, the drawn columns' SAE wire (13.8 fF each) and the tree, about 340 fF. The input pairs' kick helps every read of 0, and the latch still reads a 0 when SAE comes a few tens of ps after the replica's wordline, so the line is sized for SAE at code 0 to come ahead of the wordline: on the column at the cell's pitch, whose wordline comes earlier, a 6.72/3.36 driver with 1.26 um stage nfets let code 0 pass at tt, and the 13.44/6.72 driver with 2.52 um stage nfets and 5.04 um legs puts the first passing code at 2 there (design review, DR40).
 
-The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses. The bit cell is a hand-drawn leaf 5.77 um wide and 1.47 um tall (8.5 um2): five vertical strips of diffusion (the read stack, the true half's access and pull-down, the two pull-ups in a well that runs down the whole array, the complement half), local interconnect for the storage nodes, both wordlines in metal 1 across the row, and the bitline and supply contacts on the row boundaries, shared with the mirrored neighbour. The cell's width is the column's pitch. The periphery is folded into ten rows at that pitch, each placed by horizontal and vertical constraint graphs solved as longest paths and holding one kind of device where it can, so that its implants and well run to both edges and meet the next column's. From the bottom they are the latch's output nfets and pfets, the cross-coupled nfets and pfets, the reset pfets, the input pair, the tail, the write driver's nfets and pfets, and the precharge. Tap rows hold the array's substrate and well taps at both ends. The column is 5.77 x 75.18 um, 27.1 um2 a bit (`make layout` prints the sizes, and bench area reads them back from the GDS). Each RBL runs on metal 2 over its column's read stacks between its own VSS and VDD lanes, 0.34 um from each, and carries 14.1 fF of wire, so a three-column extraction gives 0.09 % of RBL to RBL coupling. A MIM capacitor (cap_mim_m3_1, 2.3 um square) over the write driver's two rows, centred on the SAE lane so that D and db lie under its plates alike, brings the data RBL to 33.1 fF; its bottom plate goes to the right VSS lane and its top plate reaches the RBL lane through metal 4 and a metal 3 pad. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. The tail reaches its own row on two lanes at the outer places, so dia and dib see it alike, and Q and qn (output rows) and D and db (write driver rows) reuse the latch's lane places above and below it. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction.
+The drawn column comes from layout/canter_template.py. An alias table maps generic layers to sky130 with the few rule values the script uses. The bit cell is a hand-drawn leaf 5.77 um wide and 1.47 um tall (8.5 um2): five vertical strips of diffusion (the read stack, the true half's access and pull-down, the two pull-ups in a well that runs down the whole array, the complement half), local interconnect for the storage nodes, both wordlines in metal 1 across the row, and the bitline and supply contacts on the row boundaries, shared with the mirrored neighbour. The cell's width is the column's pitch. The periphery is folded into ten rows at that pitch, each placed by horizontal and vertical constraint graphs solved as longest paths and holding one kind of device where it can, so that its implants and well run to both edges and meet the next column's. From the bottom they are the latch's output nfets and pfets, the cross-coupled nfets and pfets, the reset pfets, the input pair, the tail, the write driver's nfets and pfets, and the precharge. Tap rows hold the array's substrate and well taps at both ends. The column is 5.77 x 75.18 um, 27.1 um2 a bit (`make layout` prints the sizes, and bench area reads them back from the GDS). Each RBL runs on metal 2 over its column's read stacks between its own VSS and VDD lanes, 0.34 um from each, and carries 14.1 fF of wire; without the MIMs a three-column extraction gave 0.09 % of RBL to RBL coupling, and with them 0.97 %. A MIM capacitor (cap_mim_m3_1, 2.3 um square) over the write driver's two rows, centred on the SAE lane so that D and db lie under its plates alike, brings the data RBL to 33.1 fF; its bottom plate goes to the right VSS lane and its top plate reaches the RBL lane through metal 4 and a metal 3 pad. The latch's pairs are drawn side by side in one orientation with end dummies, and its metal 2 lanes (outa, dia, SAE, dib, outb) and each row's tracks are mirrored about SAE between quiet tracks, so the two halves of each pair see the same wire. The tail reaches its own row on two lanes at the outer places, so dia and dib see it alike, and Q and qn (output rows) and D and db (write driver rows) reuse the latch's lane places above and below it. RBL, VREF and the tail run above a VSS shield in the input row. scripts/latch_coupling.py prints the twin couplings of an extraction.
 
 The replica column is drawn by the same template on the same pitch and row heights, so its wordlines line up with the data columns'. Its cell rows keep the read stacks alone, each at the data cell's place, and the driver gate of each stack is tied through a poly contact beside it to the VDD lane in even rows and to the stack's own VSS contact in odd rows. It has the data column's precharge, latch and tap rows. The write driver's two rows are left blank and hold the RBL's MIM capacitor (cap_mim_m3_1, 2.9 x 6.0 um), drawn as the data column's is but as far right as the VSS lane allows. The replica latch drives REP_Q directly, and its kit buffer to the controller sits in the top level.
 
@@ -156,4 +158,4 @@ The whole-macro decks run the controller as logic, so the read current row does 
 
 A whole-macro run holds about 4,200 kit devices plus the drawn columns' parasitic capacitors, and about 1.15 us of transient: calibration, 16 writes, 16 back-to-back reads and, in the checkerboard run, a read, idle and write sequence that checks Q is held. Every run uses KLU, Gear and trtol=3, and one thread. ngspice lowers trtol to 1 in any deck with XSPICE devices, which every whole-macro deck has, so the configuration sets xtrtol=3 for those. The checker decks set bypass=1 themselves (design review, DR31). The cells' starting states come from forcing sources released 0.2 ns into the run rather than from `.ic` lines, because ngspice spends about a minute of every operating point on 256 `.ic` nodes (doc/failures.md).
 
-The `.ci/run` on a clean clone of 5ae5cbf took 58 minutes of wall time (3,502 s for `make test`) and 321 minutes of summed CPU (19,108 s of user and 167 s of system time of all its processes, from /usr/bin/time), with up to seven runs side by side on 8 cores, against 310 minutes for daafc67 on the same circuits. That is over both the project's 200-minute budget and the 150 minutes that the current step aims at, and it stands in signoff/pending as cpu_budget. By their run folders' timestamps the ten checker runs took 16.0 to 23.3 minutes each, 201 minutes together, and retention 13.4 minutes (18.0 before it stepped up to 2 ns with bypass). In a 300 ns piece of the checker with `rusage` (tt) a time point took 4.4 Newton iterations of about 17 ms for the 4,222 kit transistors, 68 % of it loading the devices, and 21 % of the points were rejected by the truncation error, none by Newton failures. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), and a device's load costs more the more devices a deck holds, so a whole-macro deck is slow per device. The options that would cut the checker (a looser chgtol or trtol, 13 to 29 % on the piece) loosen the truncation error that the StrongARM's decision needs (doc/failures.md, design review DR39).
+The `.ci/run` on a clean clone of d9da18e took 61 minutes of wall time and 340 minutes of summed CPU (20,192 s of user and 189 s of system time of all its processes, from /usr/bin/time), with up to seven runs side by side on 8 cores, against 321 minutes for 5ae5cbf on the column at the latch row's pitch. That is over both the project's 200-minute budget and the 150 minutes that the current step aims at, and it stands in signoff/pending as cpu_budget. By their run folders' timestamps the ten checker runs took 17.5 to 24.2 minutes each, 209 minutes together (ss and sf the longest), and retention 13.1 minutes. In a 300 ns piece of the checker with `rusage` (tt) a time point took 4.4 Newton iterations of about 17 ms for the 4,222 kit transistors, 68 % of it loading the devices, and 21 % of the points were rejected by the truncation error, none by Newton failures. Each kit transistor carries its own copy of the kit's binned model cards (about 0.7 MB a device), and a device's load costs more the more devices a deck holds, so a whole-macro deck is slow per device. The options that would cut the checker (a looser chgtol or trtol, 13 to 29 % on the piece) loosen the truncation error that the StrongARM's decision needs (doc/failures.md, design review DR39).

@@ -79,7 +79,7 @@ CODE     ==0=================================================== .. ====X c+1
 EN       xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx .. xxxxxx| user
 ```
 
-In the clean-clone CI run of 5ae5cbf the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss, ff and fs and 2 at sf. The read-timing model predicts the same codes except at fs, where it gives 4. The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check).
+In the clean-clone CI run of d9da18e the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss and fs and 2 at ff and sf. The read-timing model gives 3 at tt in that run (the other corners are under Curves). The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench of the earlier column, drawn at the latch row's pitch, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check); that run has not been repeated on the column at the cell's pitch.
 
 ### Read and write
 
@@ -95,7 +95,7 @@ Q          ================ old =========X======= word 5 ================== (hel
                          |<- t_access -->|
 ```
 
-t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of 5ae5cbf it was 1.75 ns at ff to 3.46 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.81 % at tt. The CI run measured 0.258 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
+t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of d9da18e it was 1.61 ns at ff to 3.32 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.38 % at tt. The CI run measured 0.270 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
 
 Setup and hold times have not been characterised. In the testbenches the inputs change at the CLK fall (100 ps edges through 1 kOhm), so they are set up half a cycle before the CLK rise that samples them and held half a cycle after it.
 
@@ -103,14 +103,14 @@ Setup and hold times have not been characterised. In the testbenches the inputs 
 
 RST_N low stops the macro at once, with no clock edge needed. The divider, precharge and wordlines go off and the cells keep their data. RST_N must stay high for one full cycle after the edge that samples the last write before a sleep, because RST_N low clears the write enable and the write wordline is due about 1 ns after the edge (the project overview, section Ports). When RST_N rises again the macro recalibrates and the data written before the sleep reads back (retention row in the table).
 
-The standby current was 2.33 uA at ff, 1.95 V and 125 C in the clean-clone CI run of 5ae5cbf, against 20 uA (specification) and 8 uA (stretch). The periphery alone drew 2.21 uA there. Its dependence on temperature is given under Curves, from runs on the earlier circuits of 42e88fc (1.80 uA at that point), which have not been repeated on the wider latch and the faster SAE driver.
+The standby current was 3.48 uA at ff, 1.95 V and 125 C in the clean-clone CI run of d9da18e, against 20 uA (specification) and 8 uA (stretch); the periphery alone drew 3.32 uA there, most of the rise from 2.33 uA in earlier runs coming with the delay line's wider SAE driver. Its dependence on temperature is given under Curves, from runs on the earlier circuits of 42e88fc (1.80 uA at that point), which have not been repeated since.
 
 ## Electrical characteristics
 
 The whole-macro benches (checkerboard, inverse checkerboard, retention and standby) simulate the extracted netlist of the drawn read column in all 16 data columns, with the rest of the macro (replica column, decoder, timing, delay line, reference, interface) as schematic. These are marked "macro, extracted column". The column bench runs one extracted column, and the code sweep and RBL load benches carry the extracted column's RBL. Block benches marked "schematic" run the block's schematic with estimated wire loads. Rows with samples use fixed-seed mismatch.
 
-<!-- generated by scripts/datasheet.py from clean-clone CI run of 5ae5cbf: rerun the script, do not edit the table -->
-### Electrical characteristics, clean-clone CI run of 5ae5cbf
+<!-- generated by scripts/datasheet.py from the clean-clone CI run of d9da18e: rerun the script, do not edit the table -->
+### Electrical characteristics, the clean-clone CI run of d9da18e
 
 Rows of the specification:
 
@@ -119,16 +119,16 @@ Rows of the specification:
 | Checkerboard errors, typical corner | tt | ≤ 0 | bits | 0 |  |  |  |  | macro, extracted column | met |
 | Checkerboard errors | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
 | Inverse checkerboard errors | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
-| Read access, checkerboard run | every corner | ≤ 8 | ns | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | macro, extracted column | met |
-| Read access, inverse run | every corner | ≤ 8 | ns | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | macro, extracted column | met |
-| Read access, stretch | every corner | ≤ 5 | ns | 2.15 | 3.46 | 1.75 | 2.94 | 2.79 | macro, extracted column | met (stretch) |
-| Calibration time | every corner | ≤ 40 | cycles | 18 | 18 | 18 | 16 | 18 | macro, extracted column | met |
-| Calibration time, inverse run | every corner | ≤ 40 | cycles | 18 | 18 | 18 | 16 | 18 | macro, extracted column | met |
+| Read access, checkerboard run | every corner | ≤ 8 | ns | 2.07 | 3.32 | 1.61 | 2.77 | 2.70 | macro, extracted column | met |
+| Read access, inverse run | every corner | ≤ 8 | ns | 2.07 | 3.32 | 1.61 | 2.77 | 2.70 | macro, extracted column | met |
+| Read access, stretch | every corner | ≤ 5 | ns | 2.07 | 3.32 | 1.61 | 2.77 | 2.70 | macro, extracted column | met (stretch) |
+| Calibration time | every corner | ≤ 40 | cycles | 18 | 18 | 16 | 16 | 18 | macro, extracted column | met |
+| Calibration time, inverse run | every corner | ≤ 40 | cycles | 18 | 18 | 16 | 16 | 18 | macro, extracted column | met |
 | Hold noise margin | ss and ff, 1.6 V, 125 C, worst of 30 samples | ≥ 150 | mV |  | 568 | 502 |  |  | schematic | met |
-| Standby current | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 2.33 |  |  | macro, extracted column | met |
-| Standby current, stretch | ff, 1.95 V, 125 C | ≤ 8 | uA |  |  | 2.33 |  |  | macro, extracted column | met (stretch) |
-| Supply current, continuous reads at 50 MHz | tt | ≤ 1 | mA | 0.258 |  |  |  |  | macro, extracted column | met |
-| Model read access against the extracted column | tt | ≤ 10 | % | 0.809 |  |  |  |  | model | met |
+| Standby current | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 3.48 |  |  | macro, extracted column | met |
+| Standby current, stretch | ff, 1.95 V, 125 C | ≤ 8 | uA |  |  | 3.48 |  |  | macro, extracted column | met (stretch) |
+| Supply current, continuous reads at 50 MHz | tt | ≤ 1 | mA | 0.270 |  |  |  |  | macro, extracted column | met |
+| Model read access against the extracted column | tt | ≤ 10 | % | 0.375 |  |  |  |  | model | met |
 | Controller bench failures | logic, no corners | ≤ 0 | failures | 0 |  |  |  |  | RTL | met |
 | Controller outputs unknown after reset | logic, no corners | ≤ 0 | outputs | 0 |  |  |  |  | RTL | met |
 | Controller routing and DRC violations | logic, no corners | ≤ 0 | violations | 0 |  |  |  |  | routed netlist | met |
@@ -139,26 +139,28 @@ The project's own rows:
 
 | parameter | conditions | limit | unit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Smallest delay step | every corner | ≥ 1 | ps | 80.1 | 107 | 71.4 | 94.5 | 111 | schematic | met |
+| Smallest delay step | every corner | ≥ 1 | ps | 82.6 | 79.3 | 84.8 | 31.5 | 102 | schematic | met |
 | Dummy flop reset lead | every corner | ≥ 1 | ps | 57.9 | 100 | 46.9 | 82.6 | 71.8 | schematic | met |
 | Dummy flop reset lead, mismatch | tt and ss, worst of 30 samples | ≥ 1 | ps | 50.3 | 83.8 |  |  |  | schematic | met |
-| SAE of a first read against a back-to-back read | every corner | ≤ 12 | ps | 0.207 | 0.807 | 0.840 | 4.32 | 2.07 | schematic | met |
-| SAE runt after a read | every corner | ≤ 100 | mV | 0.0181 | 0.0106 | 0.303 | 0.0114 | 0.0857 | schematic | met |
-| Sense latch offset sigma | tt, sigma of 30 samples | ≤ 12 | mV | 9.57 |  |  |  |  | schematic | met |
-| Sense latch flip point against VREF, the macro's SAE edge | tt, ss and ff | -20 to 20 | mV | 1.95 | 1.17 | 3.52 |  |  | schematic | met |
-| Sense latch flip point against VREF, a 100 ps SAE edge | tt, ss and ff | -20 to 20 | mV | 1.95 | 1.95 | 3.52 |  |  | schematic | met |
-| Replica to data RBL capacitance | every corner | ≥ 1.55 | ratio | 1.75 | 1.86 | 1.64 | 1.76 | 1.73 | extracted column's RBL | met |
+| SAE of a first read against a back-to-back read | every corner | ≤ 12 | ps | 1.46 | 1.95 | 1.19 | 1.18 | 1.04 | schematic | met |
+| SAE runt after a read | every corner | ≤ 100 | mV | 0.00962 | 0.00554 | 0.325 | 0.00568 | 0.0706 | schematic | met |
+| Sense latch offset sigma | tt, sigma of 30 samples | ≤ 12 | mV | 11.7 |  |  |  |  | schematic | met |
+| Sense latch flip point against VREF, the macro's SAE edge | tt, ss and ff | -20 to 20 | mV | -0.391 | 1.17 | -0.391 |  |  | schematic | met |
+| Sense latch flip point against VREF, a 100 ps SAE edge | tt, ss and ff | -20 to 20 | mV | -0.391 | 0.391 | -0.391 |  |  | schematic | met |
+| Replica to data RBL capacitance | every corner | ≥ 1.55 | ratio | 1.78 | 1.83 | 1.72 | 1.79 | 1.77 | extracted column's RBL | met |
 | Calibrated code | tt | 2 to 4 | code | 3 |  |  |  |  | macro, extracted column | met |
-| Standby current, periphery alone | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 2.21 |  |  | schematic | met |
+| Standby current, periphery alone | ff, 1.95 V, 125 C | ≤ 20 | uA |  |  | 3.32 |  |  | schematic | met |
 | Q bits moved after a read | every corner | ≤ 0 | bits | 0 | 0 | 0 | 0 | 0 | macro, extracted column | met |
 | Retention errors after a sleep | tt | ≤ 0 | bits | 0 |  |  |  |  | macro, extracted column | met |
-| Replica first passing code, code sweep | every corner | 1 to 6 | code | 2 | 2 | 2 | 1 | 2 | extracted column's RBL | met |
+| Replica first passing code, code sweep | every corner | 1 to 6 | code | 2 | 2 | 1 | 1 | 2 | extracted column's RBL | met |
 | Data errors at passing codes, code sweep | every corner | ≤ 0 | reads | 0 | 0 | 0 | 0 | 0 | extracted column's RBL | met |
-| Read-of-1 margin at SAE | ss, ff and fs | ≥ 39 | mV |  | 240 | 257 |  | 230 | extracted column | met |
+| Read-of-1 margin at SAE | ss, ff and fs | ≥ 56 | mV |  | 168 | 157 |  | 160 | extracted column | met |
 | Column bench errors | every corner | ≤ 0 | reads | 0 | 0 | 0 | 0 | 0 | extracted column | met |
 | Calibrated code predicted by the model | tt | 2 to 4 | code | 3 |  |  |  |  | model | met |
-| Bit error probability at the calibrated code, log10 | tt | ≤ -9 | log10 | -19.5 |  |  |  |  | model | met |
-| Dies with a bit that reads wrong, model | tt and ss | ≤ 0.25 | ppm | 1.41e-07 | 0.127 |  |  |  | model | met |
+| Bit error probability at the calibrated code, log10 | tt | ≤ -9 | log10 | -16.8 |  |  |  |  | model | met |
+| Dies with a bit that reads wrong, model | tt and ss | ≤ 0.25 | ppm | 9.01e-08 | 0.0219 |  |  |  | model | met |
+| bit cell at its own pitch: the column's width times the cell row's height | tt | ≤ 15 | um2 | 8.48 |  |  |  |  | schematic | met |
+| drawn column with its periphery, tap rows and edge rows, over its 16 bits | tt | ≤ 30 | um2 | 27.1 |  |  |  |  | schematic | met |
 
 Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacitance high), ff (ff, 1.95 V, 125 C, resistors and wire capacitance low), sf (sf, 1.6 V, -40 C), fs (fs, 1.6 V, 125 C).
 <!-- end of the table generated by scripts/datasheet.py -->
@@ -167,7 +169,7 @@ Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacita
 
 ![read access and calibrated code against corner](plot_access_code.png)
 
-Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of 5ae5cbf.
+Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of d9da18e.
 
 ![standby current against temperature](plot_standby_temp.png)
 
@@ -186,17 +188,17 @@ Below room temperature the current flattens at about 20 nA at both corners, and 
 
 The bit error probability of a data read against the delay code at the five corners, from the read-timing model (`make model-sweep`, doc/model_sweep.csv). For each code the model takes the RBL's distance from the latch's threshold at the moment of comparison, for a read of 0 and a read of 1, and divides it by the spread of the read stack's current (mismatch), the latch's offset and its noise. The parameters come from block simulations at each corner: the read current and its sigma over 400 stacks, the RBL capacitance of the extracted column, the delay of each code with the macro's SAE load, and each latch's decision, threshold, offset (60 samples of the drawn data latch and 60 of the replica's own latch) and noise. ngspice has no periodic noise analysis, so the latch noise is an estimate from a .noise analysis at the input pair's operating point at the start of regeneration. Calibration picks the code after the first one at which the replica reads right, and the model predicts that code at each corner.
 
-A mismatch error is fixed on a die, so the model also gives the share of dies with a bit that reads wrong (doc/model_die.csv). The replica's own cell and latch mismatch spreads the code that a die calibrates to, and at each code every one of the 256 bits may fail by its cell's and latch's mismatch. The band beside the figure holds the three sigmas' chi-square bands for their sample counts, at 90 % together. For example, at tt 85 % of dies calibrate to code 3, where about 10^-11 of them carry a failing bit, and 3.4 % calibrate to code 2, where 0.87 ppm do, so code 2 sets the figure of 0.031 ppm.
+A mismatch error is fixed on a die, so the model also gives the share of dies with a bit that reads wrong (doc/model_die.csv). The replica's own cell and latch mismatch spreads the code that a die calibrates to, and at each code every one of the 256 bits may fail by its cell's and latch's mismatch. The band beside the figure holds the three sigmas' chi-square bands for their sample counts, at 90 % together. For example, at tt in `make model-sweep` on the circuits of the clean-clone CI run of d9da18e, 77 % of dies calibrate to code 3, where 4.3 x 10^-9 ppm of them carry a failing bit, and 23 % calibrate to code 2, where 3.7 x 10^-7 ppm do, so code 2 sets the figure of 9.0 x 10^-8 ppm.
 
 ![drawn read column](canter_column.png)
 
-The drawn read column (16 cells, precharge, write driver and sense latch), rendered by `make layout-png`.
+The drawn read column at the cell's 5.77 um pitch (16 cells, a tap row at each end, and the precharge, write driver with the RBL's MIM above it and sense latch in ten rows), rendered by `make layout-png`.
 
 ## Unmet and open
 
 The following stand open in the project's list of open items.
 
-- The model gives 2.16 ppm of dies with a bit that reads wrong at fs (band 0.16 to 25 ppm) in `make model-sweep` on 3b7f6dc, against the project's own 0.25 ppm, which CI holds at tt and ss (1.4 x 10^-7 and 0.127 ppm in the CI run above).
-- Each cell still takes the latch row's 15.12 um pitch (76 um2 a cell, about 111 um2 a bit with the column's periphery). A column with the cell at its own 5.77 um pitch (8.48 um2 a cell, 27.1 um2 a bit) is drawn but not yet part of the macro, because its lighter RBL lets the latch's kick pull a read of 1 under VREF.
+- The model gives 0.50 ppm of dies with a bit that reads wrong at fs (band 0.024 to 9.3 ppm) and 0.32 ppm at ff (band 0.00014 to 189 ppm) in `make model-sweep` on the circuits of the CI run above, against the project's own 0.25 ppm, which CI holds at tt and ss (9.0 x 10^-8 and 0.022 ppm in that run).
+- The planted fault that draws the replica's read stack twice as wide is no longer caught: it moves the model's code at tt from 3 to 2, inside the project's row of 2 to 4, and the macro still reads right there.
 
-The column mismatch run (`make column-mc`, 30 samples at each of tt, ss and fs, outside CI for its length) read every sample right on these circuits (doc/column_mc.md).
+The column mismatch run (mc/column_mc.toml, outside CI for its length) read all 30 samples at fs right on the circuits of the CI run above (doc/column_mc.md); its tt and ss samples have run only on the earlier column.

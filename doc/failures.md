@@ -189,3 +189,6 @@ The first data MIM put its bottom plate's via2 at the middle of the right VSS la
 ## The wide-replica fault no longer caught
 In the clean-clone CI of 5e10821 the fault check of tests/faults/replica_stack_wide.patch failed: with the replica's read stack at 0.84 um the model bench at tt calibrated to code 2 against 3 without it, and row model_code holds 2 to 4, so no item of it went from pass to fail. Under the fault the model gives 1.8 x 10^-9 ppm of dies with a bit that reads wrong, so the macro still reads right at that code. With the retuned delay line SAE at code 0 comes about 140 ps earlier than before against a wordline that itself comes earlier, and the latch, which reads a 0 once the RBL has begun to fall, lets SAE's place against the wordline set the code more than the replica's current. The fault is kept unchanged and listed as a miss in signoff/pending (design review, DR41).
 
+## Neighbour droop with the MIMs
+In the clean-clone CI of d9da18e the three-column extraction gave 0.97 % of RBL to neighbour-RBL coupling and 6.2 to 8.8 mV of droop on the floating middle RBL (neighbour bench), against 0.09 % on the same column without the MIMs and under 1 mV on the column at the latch row's pitch. The new metal near each neighbour's RBL is the MIM's metal 4 plate and its RBL pad; which of them carries the coupling has not been traced. The read-of-1 rows had been set to 48 mV from 4 sigma of the latch offset and the earlier 0.75 mV of droop; with the measured 8.8 mV they now hold 56 mV, and every figure of that run is above it (column_alone 83 to 109 mV, the column bench 157 to 168 mV at ss, ff and fs).
+
