@@ -848,7 +848,7 @@ def periphery_rows():
 RBL_SPACE = 340
 
 # The data RBL's MIM (width, length): the read of 1 takes the input pair's kick on the floating RBL,
-# and the RBL's wire alone (12.8 fF) leaves too little charge to take it (design review, DR40)
+# and the RBL's wire alone (12.8 fF without the MIM) leaves too little charge to take it (design review, DR40)
 DATA_MIM_NM = (2300, 2300)
 
 
@@ -989,6 +989,7 @@ class ReplicaColumn(Column):
         """The replica RBL's MIM over the blank rows, as far right as the VSS lane allows."""
         y0, height = self.rows_of(lambda row: isinstance(row, Blank))
         return rbl_mim(self.lanes, x0, y0, height, *self.mim)
+
 
 def rbl_mim(lanes, x0, y0, height, width, length, right=None):
     """A MIM on RBL in the rows from y0 up by height: bottom plate to the right VSS lane, top plate to the

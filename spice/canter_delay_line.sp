@@ -52,7 +52,7 @@ xs3g F3 CODE2B VSS VSS sky130_fd_pr__nfet_01v8 w={wleg} l=0.15 ad={wleg*0.29} as
 * with 2.52 um stage nfets and 5.04 um legs fires code 0 about 140 ps earlier and puts the first
 * pass at 2 again (10.08/5.04 at 1). The line keeps standard-Vt pfets because they drive its
 * rising edges; the three that are off in standby leak, and with the 13.44 um driver the
-* macro's standby at ff, 1.95 V, 125 C rose from 2.33 to 3.43 uA (standby bench).
+* macro's standby at ff, 1.95 V, 125 C rose from 2.33 to 3.48 uA (clean-clone CI of d9da18e).
 xd2p SAE S3 VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xd2n SAE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 .ends canter_delay_line
