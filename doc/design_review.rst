@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model, and DR38 to DR42 from the runs that followed it.
+The plan of Canter was reviewed before any circuit was drawn, by reading the specification, the plan and the locked limits against the kit's data. Each fault below was shown by a concrete failing case, fixed in the plan, and is guarded by the bench, row or run named in the last column. DR1 to DR10 come from the first review; DR11 to DR13 come from a second reading of the plan and are entered here as they held for it. DR14 to DR21 come from the review of the built macro, and DR22 onwards from the runs that closed it and from the crossings of the specification's ranges. DR35 to DR37 come from a review of the drawn column, which ran the latch cut from its extraction and read the template and the model, and DR38 to DR43 from the runs that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,8 @@ The plan of Canter was reviewed before any circuit was drawn, by reading the spe
      - read-of-1 margin
      - The read-of-1 rows hold 56 mV, 4 sigma of the 11.7 mV offset and the 8.8 mV droop, rounded up; the clean-clone CI of d9da18e ran with 48 mV, and its smallest figure is 83 mV. The shapes that carry the coupling have not been traced.
      - neighbour bench (project rows rbl_neighbour_coupling and rbl_neighbour_droop), column_alone (row column_read1_margin), column bench (row read1_margin)
+   * - DR43
+     - Whole-macro runs with the kit cells' extracted layouts calibrate higher and read later than with the kit's netlists, which lack junction areas.
+     - documented code and access
+     - The documents say their figures hold for those netlists.
+     - README, datasheet

@@ -28,7 +28,7 @@ Everything here is transistor level on the sky130 kit under PDK_ROOT, with the c
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit d9da18e (2026-12-26 23:26 to 2026-12-27 00:27 UTC, with a copy of the shared lock beside the clone, exit 0), the first on the column at the cell's own pitch (design review, DR37 and DR40). Its `signoff run signoff/canter.toml` met all 38 spec items and caught two of its three planted faults; the third, the replica's read stack drawn twice as wide, is a listed miss in signoff/pending (DR41), so that configuration ended SIGNOFF OPEN, and signoff/canter_column.toml and signoff/canter_replica_column.toml ended SIGNOFF PASS. The read-of-1 rows held 48 mV in that run; they now hold 56 mV (4 sigma of the 11.7 mV latch offset and the 8.8 mV neighbour droop that the same run measured), and every figure of the run is above it. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, on earlier circuits, and has not been run again.
+The figures below come from the `.ci/run` on a clean clone of commit d9da18e (2026-12-26 23:26 to 2026-12-27 00:27 UTC, with a copy of the shared lock beside the clone, exit 0), the first on the column at the cell's own pitch (design review, DR37 and DR40). Its `signoff run signoff/canter.toml` met all 38 spec items and caught two of its three planted faults; the third, the replica's read stack drawn twice as wide, is a listed miss in signoff/pending (DR41), so that configuration ended SIGNOFF OPEN, and signoff/canter_column.toml and signoff/canter_replica_column.toml ended SIGNOFF PASS. The read-of-1 rows held 48 mV in that run; they now hold 56 mV (4 sigma of the 11.7 mV latch offset and the 8.8 mV neighbour droop that the same run measured), and every figure of the run is above it. Whole-macro benches simulate the drawn data column's extraction in all 16 columns and the drawn replica column's extraction (marked "extracted"); signoff's own table labels these rows "met on the schematic", since the periphery is schematic. The kit's standard cells (in the interface, the timing block and the buffer of REP_Q) are simulated from the kit's SPICE netlists, which carry W and L only, without junction areas or layout parasitics. With the cells' extracted layouts the calibrated code comes out higher and the read access longer than the figures given here, which hold for those netlists only. Retention at ss, ff, sf and fs is `make retention-corners` on commit 0b2f41d, on earlier circuits, and has not been run again.
 
 | row | limit | tt | ss | ff | sf | fs | view |
 |---|---|---|---|---|---|---|---|

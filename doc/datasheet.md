@@ -79,7 +79,7 @@ CODE     ==0=================================================== .. ====X c+1
 EN       xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx .. xxxxxx| user
 ```
 
-In the clean-clone CI run of d9da18e the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss and fs and 2 at ff and sf. The read-timing model gives 3 at tt in that run (the other corners are under Curves). The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench of the earlier column, drawn at the latch row's pitch, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check); that run has not been repeated on the column at the cell's pitch.
+In the clean-clone CI run of d9da18e the checkerboard runs counted 16 to 18 cycles from the RST_N rise to READY, against the 40 cycles that the specification allows, and calibrated to code 3 at tt, ss and fs and 2 at ff and sf (kit cells without layout parasitics; with them the code is higher and calibration takes more cycles). The read-timing model gives 3 at tt in that run (the other corners are under Curves). The controller's worst case, CAL_FAIL after code 7, is 28 cycles (Canter architecture, section Calibration). The macro keeps its code while it is awake. On the column bench of the earlier column, drawn at the latch row's pitch, the code picked at each supply and temperature extreme read the data column without error at the other three (Drift cross-check); that run has not been repeated on the column at the cell's pitch.
 
 ### Read and write
 
@@ -95,7 +95,7 @@ Q          ================ old =========X======= word 5 ================== (hel
                          |<- t_access -->|
 ```
 
-t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of d9da18e it was 1.61 ns at ff to 3.32 ns at ss, against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.38 % at tt. The CI run measured 0.270 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
+t_access is measured from the start of the CLK rise at the testbench's source (0.1 ns edge through 50 Ohm) to Q crossing VDD/2 into 20 fF, and the figure is the worst bit over every read of the run. In the clean-clone CI run of d9da18e it was 1.61 ns at ff to 3.32 ns at ss (kit cells without layout parasitics; with them the access is longer), against 8 ns (specification) and 5 ns (stretch). The model bench's transistor read of one column, from the clock pin to Q at the calibrated code, agreed with the model within 0.38 % at tt. The CI run measured 0.270 mA of supply current during continuous reads at 50 MHz at tt, against 1 mA. The controller runs as logic in those decks, and its routed netlist adds about 110 uW at 50 MHz (about 0.06 mA) by OpenSTA's power report at tt with its default input activity.
 
 Setup and hold times have not been characterised. In the testbenches the inputs change at the CLK fall (100 ps edges through 1 kOhm), so they are set up half a cycle before the CLK rise that samples them and held half a cycle after it.
 
@@ -107,7 +107,7 @@ The standby current was 3.48 uA at ff, 1.95 V and 125 C in the clean-clone CI ru
 
 ## Electrical characteristics
 
-The whole-macro benches (checkerboard, inverse checkerboard, retention and standby) simulate the extracted netlist of the drawn read column in all 16 data columns, with the rest of the macro (replica column, decoder, timing, delay line, reference, interface) as schematic. These are marked "macro, extracted column". The column bench runs one extracted column, and the code sweep and RBL load benches carry the extracted column's RBL. Block benches marked "schematic" run the block's schematic with estimated wire loads. Rows with samples use fixed-seed mismatch.
+The whole-macro benches (checkerboard, inverse checkerboard, retention and standby) simulate the extracted netlist of the drawn read column in all 16 data columns and that of the drawn replica column, with the rest of the macro (decoder, timing, delay line, reference, interface) as schematic. These are marked "macro, extracted column". The kit's standard cells (in the interface, the timing block and the buffer of REP_Q) are simulated from the kit's SPICE netlists, which carry W and L only, without junction areas or layout parasitics. With the cells' extracted layouts the calibrated code comes out higher and the read access longer than the figures given here, which hold for those netlists only. The column bench runs one extracted column, and the code sweep and RBL load benches carry the extracted column's RBL. Block benches marked "schematic" run the block's schematic with estimated wire loads. Rows with samples use fixed-seed mismatch.
 
 <!-- generated by scripts/datasheet.py from the clean-clone CI run of d9da18e: rerun the script, do not edit the table -->
 ### Electrical characteristics, the clean-clone CI run of d9da18e
@@ -169,7 +169,7 @@ Corners: tt (tt, 1.8 V, 27 C), ss (ss, 1.6 V, -40 C, resistors and wire capacita
 
 ![read access and calibrated code against corner](plot_access_code.png)
 
-Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of d9da18e.
+Read access (checkerboard and inverse checkerboard runs) and the calibrated code at each corner, from the clean-clone CI run of d9da18e (kit cells without layout parasitics; with them the code is higher and the access longer).
 
 ![standby current against temperature](plot_standby_temp.png)
 
